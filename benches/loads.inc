@@ -1,0 +1,12 @@
+* consumers: the NMOS input diode of each block fed, through an ammeter
+vmeter0 iout0 load0 0
+vmeter1 iout1 load1 0
+vmeter2 iout2 load2 0
+vmeter3 iout3 load3 0
+xload0 load0 load0 0 0 sg13_hv_nmos w=2u l=10u
+xload1 load1 load1 0 0 sg13_hv_nmos w=2u l=10u
+xload2 load2 load2 0 0 sg13_hv_nmos w=2u l=10u
+xload3 load3 load3 0 0 sg13_hv_nmos w=2u l=10u
+
+* ready flag into a digital input
+crdy rdy 0 20f

@@ -1,0 +1,179 @@
+"""Command benches of the macro: the trim sweep with the production procedure, and the drift after trim.
+
+Each runs ngspice on decks it writes in $SIGNOFF_DIR around $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import trim
+from .errors import DataError
+
+ROOT = Path(__file__).resolve().parents[1]
+SETTLE_S = 200e-6
+CODE_S = 20e-6
+READ_S = 5e-6
+DRIFT_RUN_S = 300e-6
+DRIFT_TEMPERATURES = (0, 70)
+EDGE_S = 10e-9
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DataError(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+def register_lines(codes_at):
+    lines = []
+    for bit in range(5):
+        points, last = [], None
+        for moment, code in codes_at:
+            level = trim.pins(code)[bit]
+            if last is None:
+                points.append(f"0 {{{level}*vdd}}")
+            else:
+                points.append(f"{moment:.9g} {{{last}*vdd}}")
+                points.append(f"{moment + EDGE_S:.9g} {{{level}*vdd}}")
+            last = level
+        lines.append(f"vtrim{bit} trim_drive{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rtrim{bit} trim_drive{bit} trim{bit} 10k")
+        lines.append(f"ctrim{bit} trim{bit} 0 50f")
+    return lines
+
+
+def deck(title, codes_at, stop, measures, vdd=None, temperature=None):
+    lines = [f"* {title}", f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
+    lines += [f".include {ROOT / 'spice' / 'pietrim.spice'}", f".include {ROOT / 'benches' / 'loads.inc'}"]
+    lines += register_lines(codes_at)
+    lines += ["vsupply supply 0 pwl(0 0 10u {vdd})", "rsupply supply vdd 10",
+              "x1 vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy pietrim",
+              ".option method=gear itl1=1000 gmin=1e-13", ".control", f"tran 0.1u {stop:.9g}"]
+    lines += measures + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, text):
+    """Run one deck in $SIGNOFF_DIR; the log, checked for errors and its analysis temperature."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if done.returncode != 0 or problems:
+        raise DataError(f"ngspice failed on {name}: {problems[:2] or done.returncode}")
+    return log
+
+
+def read_means(log, prefix):
+    """Values echoed as 'PREFIX KEY OUT VALUE' lines."""
+    found = {}
+    for key, output, value in re.findall(rf"^{prefix} (\S+) (\d) (\S+)\s*$", log, re.M):
+        try:
+            found[(int(key), int(output))] = float(value)
+        except ValueError as error:
+            raise DataError(f"{prefix} {key} {output}: {value!r} is not a number") from error
+    return found
+
+
+def window_measures(prefix, windows):
+    lines = []
+    for key, start, stop in windows:
+        for output in range(4):
+            lines.append(f"meas tran m_{prefix}_{abs(key)}_{'n' if key < 0 else 'p'}_{output} avg i(vmeter{output}) from={start:.9g} to={stop:.9g}")
+            lines.append(f"echo {prefix} {key} {output} $&m_{prefix}_{abs(key)}_{'n' if key < 0 else 'p'}_{output}")
+    return lines
+
+
+def schedule():
+    """When each code is loaded and the window in which it is read: the first code settles, then one per CODE_S."""
+    codes_at, windows = [], []
+    for index, code in enumerate(trim.CODES):
+        loaded = 0.0 if index == 0 else SETTLE_S + (index - 1) * CODE_S
+        end = SETTLE_S + index * CODE_S
+        codes_at.append((loaded, code))
+        windows.append((code, end - READ_S, end))
+    return codes_at, windows
+
+
+def code_sweep(name, vdd=None, temperature=None):
+    """Currents of the four outputs at every code, from one transient that steps the pins from -16 up."""
+    codes_at, windows = schedule()
+    log = simulate(name, deck(f"Pietrim code sweep {name}", codes_at, windows[-1][2], window_measures("code", windows), vdd, temperature))
+    means = read_means(log, "code")
+    sweep = {code: [means.get((code, output)) for output in range(4)] for code in trim.CODES}
+    if any(value is None for values in sweep.values() for value in values):
+        raise DataError(f"{name}: the log lacks a current at some code")
+    return sweep, log
+
+
+def trimmed_code(sweep):
+    """The production procedure on the mean of the four outputs, measured from the sweep."""
+    def measure(code):
+        return sum(sweep[code]) / 4
+    return trim.procedure(measure(0), measure)
+
+
+def run_trim():
+    sweep, _ = code_sweep("trim_sweep")
+    mean_curve = {code: sum(values) / 4 for code, values in sweep.items()}
+    code, _, status = trimmed_code(sweep)
+    print(f"* untrimmed {mean_curve[0] * 1e9:.3f} nA, code {code}, status {status}")
+    for output, current in enumerate(sweep[code]):
+        print(f"iout_err_pct = {(current / trim.TARGET_A - 1) * 100:.4f}")
+    print(f"cover_lsb = {trim.cover_lsb(mean_curve):.4f}")
+    print(f"lsb_pct = {trim.lsb_pct(mean_curve):.4f}")
+    print(f"code = {code}")
+
+
+def run_drift():
+    sweep, _ = code_sweep("drift_trim", vdd=3.3, temperature=27)
+    code, _, status = trimmed_code(sweep)
+    print(f"* trimmed at 27 C, 3.3 V to code {code} ({status})")
+    supply = float(environment("SIGNOFF_VDD"))
+    currents = {}
+    for temperature in (27, *DRIFT_TEMPERATURES):
+        name = f"drift_{temperature}"
+        windows = [(temperature, DRIFT_RUN_S - 20e-6, DRIFT_RUN_S)]
+        log = simulate(name, deck(f"Pietrim drift at {temperature} C", [(0.0, code)], DRIFT_RUN_S,
+                                  window_measures("drift", windows), supply, temperature))
+        seen = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+        if seen != {float(temperature)}:
+            raise DataError(f"{name} ran at {sorted(seen)} C, not {temperature} C")
+        means = read_means(log, "drift")
+        values = [means.get((temperature, output)) for output in range(4)]
+        if None in values:
+            raise DataError(f"{name}: the log lacks an output current")
+        currents[temperature] = sum(values) / 4
+    for temperature in DRIFT_TEMPERATURES:
+        print(f"* {temperature} C: {currents[temperature] * 1e9:.3f} nA against {currents[27] * 1e9:.3f} nA at 27 C")
+        print(f"drift_pct = {(currents[temperature] / currents[27] - 1) * 100:.4f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    benches = {"trim": run_trim, "drift": run_drift}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m pietrim.benches {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[0]]()
+    except DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+* Pietrim macro levels above the leaf cells
+
+* Estimated wire loads: about 0.2 fF/um of Metal2 over the expected route lengths between
+* blocks (core to trim and flag about 100 um, trim to distribution about 50 um). They are
+* estimates for the schematic, not extracted values.
+
+.subckt pietrim_open vdd vss trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy loop_in loop_out
+xc vdd vss loop_in loop_out pq st tail pietrim_core
+xt vdd vss loop_in tail trim0 trim1 trim2 trim3 trim4 itrim tref pietrim_trim
+xd vdd vss itrim iout0 iout1 iout2 iout3 pietrim_dist
+xf vdd vss loop_in tail pq tref st rdy pietrim_flag
+
+* estimated wire loads
+cwire_loop_in loop_in vss 20f
+cwire_loop_out loop_out vss 20f
+cwire_tail tail vss 20f
+cwire_pq pq vss 20f
+cwire_st st vss 20f
+cwire_tref tref vss 20f
+cwire_itrim itrim vss 10f
+.ends
+
+.subckt pietrim vdd vss trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy
+xo vdd vss trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy loop loop pietrim_open
+.ends

@@ -1,0 +1,97 @@
+import math
+
+import pytest
+
+from pietrim import DataError, startup
+
+STEP = 0.1e-6
+END = 400e-6
+
+
+def write(path, taus=(10e-6,) * 4, ready_at=35e-6, vdd=3.3):
+    lines = ["time i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) v(rdy) v(vdd)"]
+    count = int(round(END / STEP)) + 1
+    for index in range(count):
+        moment = index * STEP
+        currents = [100e-9 * (1 - math.exp(-moment / tau)) for tau in taus]
+        rdy = vdd if moment >= ready_at else 0.0
+        values = currents + [rdy, vdd]
+        lines.append(" ".join(f"{value:.9e}" for value in [moment] + values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_known_start(tmp_path):
+    result = startup.figures(*startup.read_waves(write(tmp_path / "ramp_0.txt")))
+    assert result["settle_us"] == pytest.approx(10 * math.log(50), abs=0.2)
+    assert result["ready_us"] == pytest.approx(35, abs=0.15)
+    assert result["ready_min_pct"] == pytest.approx(100 * (1 - math.exp(-3.5)), abs=0.1)
+    assert result["rdy_early"] == 0
+
+
+@pytest.mark.parametrize("taus", [(20e-6, 10e-6, 10e-6, 10e-6), (10e-6, 10e-6, 10e-6, 20e-6)])
+def test_slowest_output_sets_figures_in_any_position(tmp_path, taus):
+    result = startup.figures(*startup.read_waves(write(tmp_path / "ramp_0.txt", taus=taus, ready_at=60e-6)))
+    assert result["settle_us"] == pytest.approx(20 * math.log(50), abs=0.3)
+    assert result["ready_min_pct"] == pytest.approx(100 * (1 - math.exp(-3.0)), abs=0.1)
+
+
+def test_event_time_is_the_origin(tmp_path):
+    result = startup.figures(*startup.read_waves(write(tmp_path / "retrim_0.txt")), after=30e-6)
+    assert result["ready_us"] == pytest.approx(5, abs=0.15)
+
+
+def test_early_ready_is_flagged(tmp_path):
+    result = startup.figures(*startup.read_waves(write(tmp_path / "ramp_0.txt", ready_at=1e-6)))
+    assert result["rdy_early"] == 1
+    assert result["ready_min_pct"] < 20
+
+
+def test_never_ready_fails(tmp_path):
+    path = write(tmp_path / "ramp_0.txt", ready_at=1.0)
+    with pytest.raises(DataError):
+        startup.figures(*startup.read_waves(path))
+    assert startup.main([str(tmp_path), "ramp"]) == 2
+
+
+def test_cli_prints_each_run(tmp_path, capsys):
+    write(tmp_path / "ramp_0.txt")
+    write(tmp_path / "ramp_15.txt")
+    assert startup.main([str(tmp_path), "ramp"]) == 0
+    assert capsys.readouterr().out.count("settle_us = ") == 2
+
+
+def test_bad_files_fail(tmp_path):
+    assert startup.main([str(tmp_path), "zero"]) == 2
+    (tmp_path / "zero_0.txt").write_text("time a b\n0 1 0\n")
+    assert startup.main([str(tmp_path), "zero"]) == 2
+    good = write(tmp_path / "zero_1.txt").read_text().splitlines()
+    good[5] = good[5].replace("e", "x", 3)
+    (tmp_path / "zero_0.txt").write_text("\n".join(good))
+    with pytest.raises(DataError):
+        startup.read_waves(tmp_path / "zero_0.txt")
+
+
+def test_code_load_is_judged_against_the_lower_final(tmp_path):
+    # outputs step from 100 nA to 125 nA at 300 us with a 10 us time constant, ready throughout
+    lines = ["time i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) v(rdy) v(vdd)"]
+    for index in range(6001):
+        moment = index * 0.1e-6
+        current = 100e-9 if moment < 300e-6 else 125e-9 - 25e-9 * math.exp(-(moment - 300e-6) / 10e-6)
+        if 300e-6 <= moment < 301e-6:
+            current = 70e-9
+        lines.append(" ".join(f"{value:.9e}" for value in [moment] + [current] * 4 + [3.3, 3.3]))
+    path = tmp_path / "retrim_p15.txt"
+    path.write_text("\n".join(lines) + "\n")
+    result = startup.figures(*startup.read_waves(path), after=300e-6)
+    assert result["ready_min_pct"] == pytest.approx(70, abs=0.5)
+    assert result["ready_us"] == 0
+
+
+def test_window_inside_run():
+    time = [index * 1e-6 for index in range(101)]
+    wave = [1.0 if moment < 50e-6 else 3.0 for moment in time]
+    assert startup.final_value(time, wave, window=20e-6, end=40e-6) == pytest.approx(1.0)
+    assert startup.final_value(time, wave) == pytest.approx(3.0)
+    with pytest.raises(DataError):
+        startup.final_value(time, wave, window=20e-6, end=10e-6)

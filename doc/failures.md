@@ -1,0 +1,85 @@
+# Design failures
+
+Each entry says what failed, why, and what changed. Figures are from single-bench runs at the
+corner named (`signoff sim signoff/pietrim.toml BENCH --corner CORNER`) or from the block-level
+decks used while each cell was designed.
+
+## Core
+
+**Loop gap under 30 mV with a plain inverse Widlar.** With M2 and M3 at 4u/2u and M1 at
+0.3u/14u the broken-loop slope was 0.30 to 0.42 and the gap fell to 27.5 mV at fast_hot 3.6 V
+70 C. In moderate inversion G is about 2 (gm/I of M1)/(gm/I of M2), and a larger overdrive on M1
+needs a larger VSG2 + VSG3, which lowers gm/I of M2 again, so sizing alone does not get below
+about 0.3. A kit rhigh under M4 (now 215 um, about 0.64 MOhm) divides its transconductance. The
+slope is now 0.10 to 0.20 and the gap at least 40 mV over the corners.
+
+**Core current strongly CTAT.** The M1 branch measured +32 % at 0 C and -40 % at 70 C against
+27 C. The degenerated M4 branch is a balance of a PTAT term (dVGS over the resistor) and the
+CTAT loop, and measured +3.6 % and -8.2 %, so the trim reference copies M4 instead of M5.
+
+**False crossings at slow_cold.** One point of the DC sweep at 2.2 V 0 C failed to converge
+and read as two extra crossings. The loop deck now runs with 1 TOhm shunts, gmin of 1e-13 and
+more iterations, and converges at every point.
+
+**Slow start from a supply ramp.** The pull-up alone charged st and its stack in 30 to 50 us,
+and at slow_cold the clamp's few nanoamperes then took another 30 us to turn the loop around.
+Two 10u/10u PMOS gates from vdd to st lift st during the ramp, and a start device (NMOS on py,
+gate on st) turns M1 on directly. The core now runs about 12 us after the ramp starts at
+slow_cold.
+
+**Stalled release from zero current.** Gear integration with 10 TOhm shunts stopped with
+"timestep too small" when the forced state was released, and later the initial operating point
+with the forced nodes failed. The transient decks use gear with gmin of 1e-13 and 1000
+operating-point iterations and no shunts.
+
+## Trim mirror
+
+**Line regulation at fast_hot.** With the feed drain directly on tref the block alone gave
+1.28 %/V, from gate-induced drain leakage of the feed device at 3.6 V 70 C. A 1u/1u NMOS diode
+between tref and the feed drain drops about 0.9 V and brought it to 0.46 %/V.
+
+**Second stable state from the TC share.** A weak-inversion dVGS share over a 3.33 MOhm rhigh
+flattened the drift to within 3 %, but its own loop gain at zero current was 2.1, so with the
+feed off it held itrim at about 3.4 nA at slow_cold. It also slowed the slow_cold ramp to
+154 us. It was left out, since the degenerated feed already keeps the drift within 11 %.
+
+**Output dips after a code change.** Switching segment gates between vdd and tref shared charge
+onto tref and dipped itrim by 70 to 98 % for 15 to 30 us, and the code sweep read some codes
+before they had settled (lsb_pct 4.3 % at tt). The array now keeps every unit on tref and
+steers segment drains to itrim or to a dump.
+
+**Glitch from the dump.** With the dump on vss an off segment's drain sat at 0 V and had to be
+charged to the itrim level when it joined, which dipped the outputs to 55 % for 0.5 us. The dump
+is now a diode like the distribution input, and the dip is 93 % at worst.
+
+**Slow reference.** tref carries about 3 pF of unit gates and slewed for 45 to 60 us at
+slow_cold on 39 nA. The feed is now two M4 fingers (about 78 nA) into the same 44 reference
+units, so a unit carries about 1.8 nA and itrim is about 100 nA.
+
+## Distribution mirror
+
+**Line sensitivity of a plain NMOS mirror.** MN2's drain followed vdd and gave 1.1 %/V and
++2 % error. An NMOS cascode with a VGS + VGS bias stack fixed it.
+
+**No headroom with a wide-swing cascode.** A single-diode cascode bias left about 0.1 V on the
+outputs, because the devices run in weak inversion and the cascodes have body effect. A plain
+master diode with a two-diode replica stack replaced it.
+
+**Cascoded input diode.** It needed a 0.16 to 0.30 V window on its cascode gate, which no diode
+sets reliably, so the input diode is plain.
+
+## Ready flag
+
+**rdy rose to 0.15 to 0.28 V early in the ramp.** st lags a fast ramp, the copies' drains
+coupled the decision nodes up while the sinks were still off, and the pq-driven pull-up leaked.
+A power-on node (por, a 37 fF MIM to vdd discharged by an NMOS on loop_in) holds rdy low, the
+output pull-up hangs on tref, and rdy now stays below 30 mV.
+
+**rdy late.** Large sink gate area on loop_in and Miller capacitance on the decision nodes made
+rdy rise at 82 us at tt. The sinks were cut to the least area for 1.5 % sigma and PMOS cascodes
+hide the copy drains.
+
+**One mismatch sample never ready.** With an 8 % margin on the core comparison, one of 20 tt
+samples never asserted rdy, because M2 and M4 mismatch moves the margin by about 4 % sigma. The
+core comparison now has a 15 % margin. The 80 % check rests on the reference comparison, which
+keeps 8 %.
