@@ -22,6 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 # the macro at tt, centre code: its four outputs
 run: netlists
 	signoff sim $(CONFIG) top --corner tt
+	@grep -h '^iout_na' build/signoff/pietrim.sim.top/spec/top/tt/run.log
 
 test: pytest signoff
 

@@ -13,6 +13,8 @@ tran 0.1u 400u
 foreach k 0 1 2 3
   meas tran out avg i(vmeter$k) from=380u to=400u
   let error = (out/100n - 1)*100
+  let nano = out*1e9
+  echo iout_na = $&nano
   echo iout_err_pct = $&error
 end
 .endc

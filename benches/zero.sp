@@ -6,10 +6,11 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 x1 vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy pietrim
-.option method=gear itl1=1000 gmin=1e-13 rshunt=1e12
+.option method=gear itl1=1000 gmin=1e-13 rshunt=1e12 abstol=1e-13 chgtol=1e-16
 
 * zero-current state, held through the initial operating point and released at t = 0; the
-* forced operating point needs 1 TOhm shunts to converge on some mismatch samples
+* forced operating point needs 1 TOhm shunts, and the release tighter absolute tolerances,
+* to converge on every mismatch sample
 .ic v(x1.xo.pq)={vdd} v(x1.xo.xc.py)={vdd} v(x1.loop)=0 v(x1.xo.st)={vdd}
 
 .control

@@ -130,3 +130,18 @@ and the project's own rows in ``signoff/pietrim.toml``.
      - A second comparison: a sink of the M4 family against a PMOS copy on tref, ready only
        when both agree and st is low.
      - Rows ramp_ready_low and zero_ready_low at codes -16, 0 and +15.
+   * - A7
+     - A steered array keeps every unit on, so the off segments' current (up to 31 units, about
+       55 nA at s = -16) flows in the dump, and an off drain at vss had to be recharged when it
+       joined.
+     - Low
+     - The dump is a diode like the distribution input, so an off drain stays near the itrim
+       level. The dumped current is counted in the quiescent current at the centre code.
+     - Rows iq_typ and retrim_ready_low.
+   * - A8
+     - The flag's sinks share tail with the trim feed, so their size moves the core's operating
+       point and the centre of the trim range.
+     - Low
+     - The resistor under M4 was set with every tail load present (215 um for 0.3 % at tt).
+     - Row function_typ, and iout_trim and trim_range at every corner.
+

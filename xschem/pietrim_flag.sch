@@ -26,7 +26,7 @@ T {M2 copy, 4 x 4u like M2, 81 um2 for 1.3 % sigma} 150 -712 0 0 0.25 0.25 {}
 T {W puts it 15 % above the sink,
 mismatch of M2 and M4 eats 8 %} 150 -592 0 0 0.25 0.25 {}
 T {seven tref units, one instance each} 750 -1192 0 0 0.25 0.25 {}
-T {1.1 % sigma, 8 % above the sink} 750 -1072 0 0 0.25 0.25 {}
+T {1.1 % sigma, 12 % above the sink} 750 -1072 0 0 0.25 0.25 {}
 T {cascode hides the copy drains} 150 -232 0 0 0.25 0.25 {}
 T {cascode hides the unit drains} 750 -352 0 0 0.25 0.25 {}
 T {two diodes hold dec_core near 1 V} 1350 -172 0 0 0.25 0.25 {}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 20 -10 0 1 {name=l11 sig_type=std_logic lab=sink_core2}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNR1
 l=10u
-w=9.36u
+w=9.0u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 80 0 0 {name=MNR2
 l=10u
-w=9.36u
+w=9.0u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 620 110 0 1 {name=l19 sig_type=std_logic lab=sink_ref1}
 C {devices/lab_pin.sym} 620 80 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -40 0 0 {name=MNR3
 l=10u
-w=9.36u
+w=9.0u
 ng=1
 m=1
 model=sg13_hv_nmos
