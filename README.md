@@ -60,7 +60,46 @@ has settled). Each copy wins by a set margin in steady state.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics with estimated wire loads (no layout is drawn
+yet), in the CI run of `signoff run signoff/pietrim.toml` on a clean clone at the commit
+"Steered trim array, faster start-up, flag margins, convergence of the zero release, run
+times in CI". The value is the worst over the corners and samples that the row names. That run
+ended SIGNOFF OPEN: every row is met but the three whose parts are not built, which stand in
+`signoff/pending`.
+
+| row | limit | value | worst at | view |
+|---|---|---|---|---|
+| function_typ | -4 to 4 % | +0.57 % | tt | schematic |
+| iout_trim | -4 to 4 % | -2.60 to +3.68 % | fast_hot, 30 samples a corner | schematic |
+| trim_range | at least 0 LSB | 3.32 LSB | fast_hot, 30 samples | schematic |
+| trim_lsb | at most 3 % | 2.66 % | fast_hot, 30 samples | schematic |
+| drift | -20 to 20 % | -10.5 to +4.8 % | fast_hot 70 C | schematic |
+| drift_stretch | -10 to 10 % (stretch) | -10.5 %, missed | fast_hot 70 C | schematic |
+| line_reg | at most 5 %/V | 0.85 %/V | fast_hot | schematic |
+| loop_one | exactly 1 | 1 everywhere | 3 corners x 0/70 C x 2.2/3.6 V x 30 samples | schematic |
+| loop_slope | at most 0.9 | 0.097 to 0.204 | fast_hot 70 C 2.2 V | schematic |
+| loop_gap | at least 30 mV | 38.7 mV | fast_hot 70 C 2.2 V | schematic |
+| ramp_settle | at most 100 us | 43.6 us | slow_cold, 10 samples | schematic |
+| ramp_ready | at most 100 us | 52.2 us | slow_cold, 10 samples | schematic |
+| ramp_ready_low | at least 80 % | 99.7 % | tt, 10 samples | schematic |
+| zero_settle | at most 100 us | 17.5 us | slow_cold, 10 samples | schematic |
+| zero_ready | at most 100 us | 26.8 us | slow_cold, 10 samples | schematic |
+| zero_ready_low | at least 80 % | 99.7 % | tt, 10 samples | schematic |
+| ramp_settle_stretch | at most 20 us (stretch) | 43.0 us, missed | slow_cold | schematic |
+| zero_settle_stretch | at most 20 us (stretch) | 17.1 us | slow_cold | schematic |
+| iq_typ | at most 1 uA | 0.53 uA | tt | schematic |
+| out_match | sigma at most 1.5 % | 1.01 % | slow_cold, 50 samples | schematic |
+| headroom | at least 0 mV | 450 mV | slow_cold | schematic |
+| model_match | -2 to 2 % | not built (pending) |  |  |
+| rule_lub | 0 violations | not built (pending) |  |  |
+| rule_wide_space | 0 violations | not built (pending) |  |  |
+| ramp_rdy_early (project) | 0 | 0 | every corner | schematic |
+| retrim_ready_low (project) | at least 80 % | 90.5 % | fast_hot | schematic |
+| clamp_leak (project) | at most 0.5 nA | 0.0004 nA | fast_hot | schematic |
+
+The whole run took 28 minutes on 8 cores. Each bench's summed simulation time is printed at the
+end of CI; loop (360 sweeps, 63 min), trim (90 code sweeps, 53 min), ramp and zero (33 runs of
+three transients each, 31 and 22 min) and match (150 runs, 26 min) take most of it.
 
 ## Running it
 
