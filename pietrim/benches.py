@@ -61,8 +61,8 @@ def deck(title, codes_at, stop, measures, vdd=None, temperature=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, text):
-    """Run one deck in $SIGNOFF_DIR; the log, checked for errors and its analysis temperature."""
+def simulate(name, text, temperature=None):
+    """Run one deck in $SIGNOFF_DIR; the log, checked for errors and, where one is set, its analysis temperature."""
     folder = Path(environment("SIGNOFF_DIR"))
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -73,6 +73,10 @@ def simulate(name, text):
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
     if done.returncode != 0 or problems:
         raise DataError(f"ngspice failed on {name}: {problems[:2] or done.returncode}")
+    # a deck's own .temp and the header's can both be present, so the log says which one ran
+    seen = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if temperature is not None and seen != {float(temperature)}:
+        raise DataError(f"{name} ran at {sorted(seen)} C, not {temperature} C")
     return log
 
 
@@ -110,7 +114,8 @@ def schedule():
 def code_sweep(name, vdd=None, temperature=None):
     """Currents of the four outputs at every code, from one transient that steps the pins from -16 up."""
     codes_at, windows = schedule()
-    log = simulate(name, deck(f"Pietrim code sweep {name}", codes_at, windows[-1][2], window_measures("code", windows), vdd, temperature))
+    text = deck(f"Pietrim code sweep {name}", codes_at, windows[-1][2], window_measures("code", windows), vdd, temperature)
+    log = simulate(name, text, temperature)
     means = read_means(log, "code")
     sweep = {code: [means.get((code, output)) for output in range(4)] for code in trim.CODES}
     if any(value is None for values in sweep.values() for value in values):
@@ -147,10 +152,7 @@ def run_drift():
         name = f"drift_{temperature}"
         windows = [(temperature, DRIFT_RUN_S - 20e-6, DRIFT_RUN_S)]
         log = simulate(name, deck(f"Pietrim drift at {temperature} C", [(0.0, code)], DRIFT_RUN_S,
-                                  window_measures("drift", windows), supply, temperature))
-        seen = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
-        if seen != {float(temperature)}:
-            raise DataError(f"{name} ran at {sorted(seen)} C, not {temperature} C")
+                                  window_measures("drift", windows), supply, temperature), temperature)
         means = read_means(log, "drift")
         values = [means.get((temperature, output)) for output in range(4)]
         if None in values:
