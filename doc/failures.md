@@ -83,3 +83,14 @@ hide the copy drains.
 samples never asserted rdy, because M2 and M4 mismatch moves the margin by about 4 % sigma. The
 core comparison now has a 15 % margin. The 80 % check rests on the reference comparison, which
 keeps 8 %.
+
+## Benches
+
+**Code sweep read one code late.** Each window of the first trim sweep ended at the moment the
+next code was loaded for the window's own code, so it read the previous code (the untrimmed
+current at tt read 98.5 nA against 100.3 nA from the top bench). The schedule now loads each
+code one window before it is read, and a pytest case checks every window against its load time.
+
+**Device listing cut names short.** ngspice's `show` prints at most 20 characters of an
+instance path, so long names could not be matched. The macro's instances have short names
+(x1.xo.xc.xm4) and the headroom reader fails on a name it finds cut short.
