@@ -11,6 +11,10 @@ SLOPE_WINDOW_V = 0.010
 GAP_EXCLUSION_V = 0.050
 MIN_POINTS = 10
 
+# An end sample within 1 uV of the line is on it. That is ngspice's vntol, its voltage resolution near
+# 0 V, and a near miss wider than that shows in the gap instead.
+END_ON_LINE_V = 1e-6
+
 
 @dataclass
 class LoopFigures:
@@ -57,9 +61,20 @@ def check_sweep(vin, vout):
             raise DataError(f"the sweep is not monotonic at vin = {vin[index]:g} V (point {index})")
 
 
+def end_on_line(vin, vout, index):
+    return abs(vout[index] - vin[index]) <= END_ON_LINE_V
+
+
 def signs(vin, vout):
-    """Sign of vout - vin at each point; a point exactly on the line takes the next non-zero sign."""
+    """Sign of vout - vin at each point, with 0 on the line.
+
+    An end point within END_ON_LINE_V of the line is on it. Inside the sweep only an exact hit is, and it takes
+    the next non-zero sign so that a crossing through a sample counts once.
+    """
     raw = [(y > x) - (y < x) for x, y in zip(vin, vout)]
+    for end in (0, len(raw) - 1):
+        if end_on_line(vin, vout, end):
+            raw[end] = 0
     following = 0
     for index in range(len(raw) - 1, -1, -1):
         if raw[index] == 0:
@@ -70,16 +85,31 @@ def signs(vin, vout):
 
 
 def crossing_points(vin, vout):
-    """Each crossing as (index before it, interpolated vin, direction), direction -1 where the curve falls below the line."""
+    """Each crossing as (index before it, interpolated vin, direction), direction -1 where the curve falls below the line.
+
+    An end point on the line is a crossing too. It is stable (-1) where the curve runs below the line after the
+    first point or above it before the last one.
+    """
     sign = signs(vin, vout)
+    if not any(sign):
+        raise DataError("the sweep lies on the unit-slope line throughout")
+    last = len(sign) - 1
     found = []
-    for index in range(len(sign) - 1):
+
+    if end_on_line(vin, vout, 0):
+        found.append((0, vin[0], sign[0]))
+
+    for index in range(last):
         if sign[index] != 0 and sign[index + 1] != 0 and sign[index] != sign[index + 1]:
             before = vout[index] - vin[index]
             after = vout[index + 1] - vin[index + 1]
             share = before / (before - after) if before != after else 0.0
             at = vin[index] + share * (vin[index + 1] - vin[index])
             found.append((index, at, sign[index + 1]))
+
+    if end_on_line(vin, vout, last):
+        arriving = next(value for value in reversed(sign) if value != 0)
+        found.append((last, vin[last], -arriving))
     return found
 
 
@@ -94,7 +124,7 @@ def fit_slope(vin, vout, centre, half_width=SLOPE_WINDOW_V):
 
 
 def analyse(vin, vout):
-    """Count crossings, and take the operating one as the highest where the curve falls through the line."""
+    """Count crossings, and take the operating one as the highest stable one."""
     check_sweep(vin, vout)
     found = crossing_points(vin, vout)
     stable = [at for _, at, direction in found if direction < 0]

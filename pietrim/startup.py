@@ -64,7 +64,8 @@ def final_value(time, wave, window=FINAL_WINDOW_S, end=None):
 
 
 def is_high(rdy, vdd):
-    return rdy > max(1.0, vdd / 2)
+    """High where rdy is above half of vdd at the same time point, as a CMOS input on that supply reads it."""
+    return rdy > vdd / 2
 
 
 def figures(time, currents, rdy, vdd, after=0.0):

@@ -5,6 +5,7 @@ import csv
 import math
 import os
 import sys
+from pathlib import Path
 
 from .errors import DataError
 
@@ -136,11 +137,14 @@ def cover_lsb(currents, target=TARGET_A):
 
 def read_currents(path):
     """Rows (die, amperes) of a CSV whose current column names its unit, e.g. current_nA."""
+    # utf-8-sig drops the byte-order mark that spreadsheet tools put before the header
     try:
-        with open(path, newline="") as handle:
+        with open(path, newline="", encoding="utf-8-sig") as handle:
             rows = list(csv.reader(handle))
     except OSError as error:
         raise DataError(f"{path}: can't read ({error.strerror})") from error
+    except UnicodeDecodeError as error:
+        raise DataError(f"{path}: not UTF-8 text (byte {error.start})") from error
     if not rows:
         raise DataError(f"{path}: empty file")
     header = [field.strip() for field in rows[0]]
@@ -150,12 +154,16 @@ def read_currents(path):
     if unit not in UNITS:
         raise DataError(f"{path}: unknown unit {unit!r}; use one of {', '.join(UNITS)}")
     result = []
+    first_line = {}
     for number, row in enumerate(rows[1:], 2):
         if not row or all(not field.strip() for field in row):
             continue
         if len(row) != 2:
             raise DataError(f"{path}:{number}: expected die and current, found {row!r}")
         die, text = row[0].strip(), row[1].strip()
+        if die in first_line:
+            raise DataError(f"{path}:{number}: die {die} is listed again (first on line {first_line[die]})")
+        first_line[die] = number
         try:
             value = float(text)
         except ValueError as error:
@@ -169,6 +177,49 @@ def read_currents(path):
     return result
 
 
+def same_file(first, second):
+    try:
+        return os.path.samefile(first, second)
+    except OSError:
+        return False
+
+
+def check_output(currents, codes):
+    """Refuse an output that is the input file, a folder, or in a folder that is not there."""
+    target = Path(codes)
+    folder = target.parent
+    if not folder.exists():
+        raise DataError(f"{codes}: folder {folder} does not exist")
+    if not folder.is_dir():
+        raise DataError(f"{codes}: {folder} is not a folder")
+    if target.is_dir():
+        raise DataError(f"{codes}: is a folder")
+    if target.resolve() == Path(currents).resolve() or same_file(target, currents):
+        raise DataError(f"{codes}: is the input file {currents}, so it would overwrite the measured currents")
+
+
+def write_codes(codes, rows):
+    """Write through a new file beside the output and rename it, so a failed run leaves nothing."""
+    temporary = f"{codes}.{os.getpid()}.part"
+    try:
+        # O_EXCL never opens an existing file, the input included
+        handle = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+    except OSError as error:
+        raise DataError(f"{codes}: can't write ({error.strerror})") from error
+    try:
+        with os.fdopen(handle, "w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(["die", "code", "status"])
+            writer.writerows(rows)
+        os.replace(temporary, codes)
+    except OSError as error:
+        try:
+            os.remove(temporary)
+        except OSError:
+            pass
+        raise DataError(f"{codes}: can't write ({error.strerror})") from error
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Pick the first trim code of each die from its untrimmed current")
     parser.add_argument("currents", help="CSV with header die,current_<unit> (A, mA, uA, nA or pA)")
@@ -176,17 +227,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         dies = read_currents(args.currents)
+        check_output(args.currents, args.codes)
+        write_codes(args.codes, [(die, *pick(current)) for die, current in dies])
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    temporary = args.codes + ".part"
-    with open(temporary, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["die", "code", "status"])
-        for die, current in dies:
-            code, status = pick(current)
-            writer.writerow([die, code, status])
-    os.replace(temporary, args.codes)
     return 0
 
 

@@ -88,6 +88,48 @@ def test_code_load_is_judged_against_the_lower_final(tmp_path):
     assert result["ready_us"] == 0
 
 
+def ramp_with_flag(path, flag):
+    """vdd ramps to 3.5 V in 100 us with outputs settled and rdy = flag(time, vdd)."""
+    lines = ["time i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) v(rdy) v(vdd)"]
+    for index in range(int(round(END / STEP)) + 1):
+        moment = index * STEP
+        vdd = 3.5 * min(moment / 100e-6, 1.0)
+        lines.append(" ".join(f"{value:.9e}" for value in [moment] + [100e-9] * 4 + [flag(moment, vdd), vdd]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_high_is_above_half_the_supply_at_the_time():
+    assert startup.is_high(0.8, 1.4)
+    assert not startup.is_high(0.6, 1.4)
+    assert startup.is_high(1.7, 3.3) and not startup.is_high(1.6, 3.3)
+    for vdd in (0.4, 1.4, 2.2, 3.6):
+        assert not startup.is_high(vdd / 2 - 1e-3, vdd)
+        assert startup.is_high(vdd / 2 + 1e-3, vdd)
+
+
+def test_ready_on_a_slow_ramp(tmp_path):
+    # rdy sits just under vdd/2, then at 3/7 of it (0.6 V at 1.4 V), then at 4/7 from 40 us (0.8 V at 1.4 V).
+    # A 1 V floor would hold it low until vdd reaches 1.75 V at 50 us.
+    def flag(moment, vdd):
+        if moment < 30e-6 - STEP / 2:
+            return vdd / 2 - 1e-3
+        if moment < 40e-6 - STEP / 2:
+            return vdd * 3 / 7
+        return vdd * 4 / 7
+
+    result = startup.figures(*startup.read_waves(ramp_with_flag(tmp_path / "ramp_0.txt", flag)))
+    assert result["ready_us"] == pytest.approx(40, abs=0.15)
+    assert result["rdy_early"] == 0
+
+
+def test_flag_tracking_just_under_half_is_never_high(tmp_path):
+    path = ramp_with_flag(tmp_path / "ramp_0.txt", lambda moment, vdd: vdd / 2 - 1e-3)
+    with pytest.raises(DataError):
+        startup.figures(*startup.read_waves(path))
+    assert startup.main([str(tmp_path), "ramp"]) == 2
+
+
 def test_window_inside_run():
     time = [index * 1e-6 for index in range(101)]
     wave = [1.0 if moment < 50e-6 else 3.0 for moment in time]

@@ -1,4 +1,7 @@
+import codecs
 import csv
+import errno
+import os
 from pathlib import Path
 
 import pytest
@@ -104,6 +107,105 @@ def test_bad_inputs_fail_and_write_nothing(name, tmp_path, capsys):
     assert trim.main([str(CASES / name), str(output)]) == 2
     assert not output.exists()
     assert "error:" in capsys.readouterr().err
+
+
+def names(folder):
+    return sorted(path.name for path in folder.iterdir())
+
+
+def test_earlier_output_is_replaced(tmp_path):
+    output = tmp_path / "codes.csv"
+    output.write_text("die,code,status\nZ99,0,ok\n")
+    assert trim.main([str(CASES / "trim_dies.csv"), str(output)]) == 0
+    assert [row[0] for row in csv.reader(output.open())] == ["die", "A01", "A02", "A03"]
+    assert names(tmp_path) == ["codes.csv"]
+
+
+def test_repeated_die_fails(tmp_path, capsys):
+    with pytest.raises(DataError):
+        trim.read_currents(CASES / "trim_repeated_die.csv")
+    assert trim.main([str(CASES / "trim_repeated_die.csv"), str(tmp_path / "codes.csv")]) == 2
+    assert "die A01 is listed again (first on line 2)" in capsys.readouterr().err
+    assert names(tmp_path) == []
+
+
+@pytest.mark.parametrize("currents, codes", [("x/dies.csv", "x/dies.csv"), ("x/dies.csv", "./x/../x/dies.csv"),
+                                             ("absolute", "./x/../x/dies.csv"), ("x/dies.csv", "x/symlink.csv"),
+                                             ("x/dies.csv", "x/hard_link.csv")])
+def test_output_on_the_input_fails(currents, codes, tmp_path, monkeypatch, capsys):
+    original = (CASES / "trim_dies.csv").read_bytes()
+    folder = tmp_path / "x"
+    folder.mkdir()
+    dies = folder / "dies.csv"
+    dies.write_bytes(original)
+    (folder / "symlink.csv").symlink_to(dies)
+    os.link(dies, folder / "hard_link.csv")
+    monkeypatch.chdir(tmp_path)
+    currents = str(dies) if currents == "absolute" else currents
+    assert trim.main([currents, codes]) == 2
+    assert "is the input file" in capsys.readouterr().err
+    assert dies.read_bytes() == original
+    assert names(folder) == ["dies.csv", "hard_link.csv", "symlink.csv"]
+    assert (folder / "symlink.csv").is_symlink()
+
+
+def test_missing_output_folder_fails(tmp_path, capsys):
+    assert trim.main([str(CASES / "trim_dies.csv"), str(tmp_path / "absent" / "codes.csv")]) == 2
+    assert "does not exist" in capsys.readouterr().err
+    assert names(tmp_path) == []
+
+
+def test_folder_as_output_fails(tmp_path, capsys):
+    (tmp_path / "codes").mkdir()
+    assert trim.main([str(CASES / "trim_dies.csv"), str(tmp_path / "codes")]) == 2
+    assert "is a folder" in capsys.readouterr().err
+    assert names(tmp_path) == ["codes"]
+    assert names(tmp_path / "codes") == []
+
+
+def test_file_as_output_folder_fails(tmp_path, capsys):
+    (tmp_path / "notes.txt").write_text("")
+    assert trim.main([str(CASES / "trim_dies.csv"), str(tmp_path / "notes.txt" / "codes.csv")]) == 2
+    assert "is not a folder" in capsys.readouterr().err
+    assert names(tmp_path) == ["notes.txt"]
+
+
+def test_unwritable_folder_fails(tmp_path, monkeypatch, capsys):
+    # root writes into a read-only folder anyway, so the refusal is raised by hand
+    def refuse(*args, **kwargs):
+        raise PermissionError(errno.EACCES, os.strerror(errno.EACCES))
+
+    monkeypatch.setattr(trim.os, "open", refuse)
+    assert trim.main([str(CASES / "trim_dies.csv"), str(tmp_path / "codes.csv")]) == 2
+    assert "can't write (Permission denied)" in capsys.readouterr().err
+    assert names(tmp_path) == []
+
+
+def test_failed_rename_leaves_no_file(tmp_path, monkeypatch, capsys):
+    def refuse(*args, **kwargs):
+        raise OSError(errno.EXDEV, os.strerror(errno.EXDEV))
+
+    monkeypatch.setattr(trim.os, "replace", refuse)
+    assert trim.main([str(CASES / "trim_dies.csv"), str(tmp_path / "codes.csv")]) == 2
+    assert "error: " in capsys.readouterr().err
+    assert names(tmp_path) == []
+
+
+def test_byte_order_mark_reads_as_plain(tmp_path):
+    assert (CASES / "trim_dies_bom.csv").read_bytes().startswith(codecs.BOM_UTF8)
+    plain, marked = tmp_path / "plain.csv", tmp_path / "marked.csv"
+    assert trim.main([str(CASES / "trim_dies.csv"), str(plain)]) == 0
+    assert trim.main([str(CASES / "trim_dies_bom.csv"), str(marked)]) == 0
+    assert marked.read_bytes() == plain.read_bytes()
+    assert list(csv.reader(marked.open()))[1:] == [["A01", "4", "ok"], ["A02", "-6", "ok"], ["A03", "15", "above_range"]]
+
+
+def test_other_encoding_fails(tmp_path, capsys):
+    dies = tmp_path / "dies.csv"
+    dies.write_text((CASES / "trim_dies.csv").read_text(), encoding="utf-16")
+    assert trim.main([str(dies), str(tmp_path / "codes.csv")]) == 2
+    assert "not UTF-8" in capsys.readouterr().err
+    assert names(tmp_path) == ["dies.csv"]
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-7, float("inf"), float("nan"), 97.3, 1e-12])
