@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {stage B: M4 under two PMOS diodes} -40 -520 0 0 0.3 0.3 {}
-T {upper diode, weak inversion keeps gm/I high} 70 -410 0 0 0.2 0.2 {}
+T {upper diode, weak inversion keeps gm/I high, 128 um2 for the flag's pq copy} 70 -410 0 0 0.2 0.2 {}
 T {own n-well on pq, no body effect} 70 -260 0 0 0.2 0.2 {}
-T {W/L sets the tail current density} 70 -110 0 0 0.2 0.2 {}
-T {0.64 MOhm degenerates M4: G stays near 0.2 and I4 is nearly flat in temperature} 70 10 0 0 0.2 0.2 {}
+T {W/L 4 holds M4 in weak inversion, so the loop's dVGS leans PTAT; 400 um2 for the flag's sinks} 70 -110 0 0 0.2 0.2 {}
+T {rppd, 0.91 MOhm: degenerates M4 (G under 0.2) and sets I4, whose spread follows the +-10 % sheet} 70 10 0 0 0.2 0.2 {}
 T {stage A: M1 into diode M5} 560 -520 0 0 0.3 0.3 {}
 T {M1 is three in series, L = 21 um} 670 -410 0 0 0.2 0.2 {}
 T {strong inversion, low gm/I lowers G} 670 -310 0 0 0.2 0.2 {}
@@ -27,9 +27,9 @@ C {devices/iopin.sym} -600 -240 0 0 {name=p5 lab=pq}
 C {devices/iopin.sym} -600 -200 0 0 {name=p6 lab=st}
 C {devices/iopin.sym} -600 -160 0 0 {name=p7 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M2
-l=4u
-w=8u
-ng=1
+l=8u
+w=16u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -39,9 +39,9 @@ C {devices/lab_pin.sym} 20 -370 0 0 {name=l9 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=M3
-l=4u
-w=8u
-ng=1
+l=8u
+w=16u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} -20 -250 0 0 {name=l14 sig_type=std_logic lab=py}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l15 sig_type=std_logic lab=pq}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M4
 l=10u
-w=10u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -62,10 +62,10 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l16 sig_type=std_logic lab=py}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l18 sig_type=std_logic lab=loop_in}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 20 20 0 0 {name=R4
+C {sg13g2_pr/rppd.sym} 20 20 0 0 {name=R4
 w=0.5e-6
-l=215e-6
-model=rhigh
+l=1775e-6
+model=rppd
 body=vss
 spiceprefix=X
 b=0

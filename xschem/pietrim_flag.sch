@@ -18,15 +18,15 @@ T {The output pull-up hangs on tref, so rdy cannot rise} 2160 380 0 0 0.25 0.25 
 T {before the reference has started to slew.} 2160 410 0 0 0.25 0.25 {}
 T {st lags a fast supply ramp, so por is coupled to vdd} 2760 -160 0 0 0.25 0.25 {}
 T {and holds rdy low until the core pulls loop_in up.} 2760 -130 0 0 0.25 0.25 {}
-T {140 um2 for 1.5 % sigma, W/L 0.16} 150 68 0 0 0.25 0.25 {}
-T {M4 family, 3 x 10u segments} 150 -52 0 0 0.25 0.25 {}
-T {twice the core-side sink: the tref
-units carry twice the density} 750 -52 0 0 0.25 0.25 {}
-T {M2 copy, 4 x 4u like M2, 81 um2 for 1.3 % sigma} 150 -712 0 0 0.25 0.25 {}
-T {W puts it 15 % above the sink,
-mismatch of M2 and M4 eats 8 %} 150 -592 0 0 0.25 0.25 {}
-T {seven tref units, one instance each} 750 -1192 0 0 0.25 0.25 {}
-T {1.1 % sigma, 12 % above the sink} 750 -1072 0 0 0.25 0.25 {}
+T {three 16.9u/10u in series, 507 um2, W/L 0.56 against M4's 4} 150 68 0 0 0.25 0.25 {}
+T {M4 family, L = 10u like M4} 150 -52 0 0 0.25 0.25 {}
+T {two 45u/10u in series, 900 um2, the
+copy's 14 units sit 13 % above it} 750 -52 0 0 0.25 0.25 {}
+T {M2 copy, four 10.8u/8u in series like M2, 346 um2} 150 -712 0 0 0.25 0.25 {}
+T {the sink W puts it 22 % above the sink,
+over 7 sigma of M2, M4, copy and sink} 150 -592 0 0 0.25 0.25 {}
+T {fourteen tref units, one instance each} 750 -1192 0 0 0.25 0.25 {}
+T {about 1.3 % sigma, 13 % above the sink} 750 -1072 0 0 0.25 0.25 {}
 T {cascode hides the copy drains} 150 -232 0 0 0.25 0.25 {}
 T {cascode hides the unit drains} 750 -352 0 0 0.25 0.25 {}
 T {two diodes hold dec_core near 1 V} 1350 -172 0 0 0.25 0.25 {}
@@ -50,8 +50,8 @@ C {devices/iopin.sym} -500 -900 0 0 {name=p7 lab=st}
 C {devices/iopin.sym} -500 -850 0 0 {name=p8 lab=rdy}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MNC1
 l=10u
-w=4.68u
-ng=1
+w=16.9u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MNC2
 l=10u
-w=4.68u
-ng=1
+w=16.9u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 20 110 0 1 {name=l7 sig_type=std_logic lab=sink_core1}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MNC3
 l=10u
-w=4.68u
-ng=1
+w=16.9u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 20 -10 0 1 {name=l11 sig_type=std_logic lab=sink_core2}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNR1
 l=10u
-w=9.0u
-ng=1
+w=45u
+ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -96,33 +96,21 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l13 sig_type=std_logic lab=sink_ref1}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=loop_in}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 80 0 0 {name=MNR2
-l=10u
-w=9.0u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 50 0 1 {name=l17 sig_type=std_logic lab=sink_ref2}
-C {devices/lab_pin.sym} 580 80 0 0 {name=l18 sig_type=std_logic lab=loop_in}
-C {devices/lab_pin.sym} 620 110 0 1 {name=l19 sig_type=std_logic lab=sink_ref1}
-C {devices/lab_pin.sym} 620 80 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -40 0 0 {name=MNR3
 l=10u
-w=9.0u
-ng=1
+w=45u
+ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l21 sig_type=std_logic lab=dec_ref}
 C {devices/lab_pin.sym} 580 -40 0 0 {name=l22 sig_type=std_logic lab=loop_in}
-C {devices/lab_pin.sym} 620 -10 0 1 {name=l23 sig_type=std_logic lab=sink_ref2}
+C {devices/lab_pin.sym} 620 -10 0 1 {name=l23 sig_type=std_logic lab=sink_ref1}
 C {devices/lab_pin.sym} 620 -40 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MPC1
-l=4u
-w=5.41u
+l=8u
+w=10.8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -133,8 +121,8 @@ C {devices/lab_pin.sym} -20 -700 0 0 {name=l26 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l27 sig_type=std_logic lab=stack_core1}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -580 0 0 {name=MPC2
-l=4u
-w=5.41u
+l=8u
+w=10.8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -145,8 +133,8 @@ C {devices/lab_pin.sym} -20 -580 0 0 {name=l30 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 20 -550 0 1 {name=l31 sig_type=std_logic lab=stack_core2}
 C {devices/lab_pin.sym} 20 -580 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -460 0 0 {name=MPC3
-l=4u
-w=5.41u
+l=8u
+w=10.8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -157,8 +145,8 @@ C {devices/lab_pin.sym} -20 -460 0 0 {name=l34 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l35 sig_type=std_logic lab=stack_core3}
 C {devices/lab_pin.sym} 20 -460 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=MPC4
-l=4u
-w=5.41u
+l=8u
+w=10.8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -252,6 +240,90 @@ C {devices/lab_pin.sym} 620 -490 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -460 0 0 {name=l66 sig_type=std_logic lab=tref}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l67 sig_type=std_logic lab=copy_ref}
 C {devices/lab_pin.sym} 620 -460 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -1180 0 0 {name=MPR8
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -1210 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -1180 0 0 {name=l202 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 920 -1150 0 1 {name=l203 sig_type=std_logic lab=copy_ref}
+C {devices/lab_pin.sym} 920 -1180 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -1060 0 0 {name=MPR9
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -1090 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -1060 0 0 {name=l206 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 920 -1030 0 1 {name=l207 sig_type=std_logic lab=copy_ref}
+C {devices/lab_pin.sym} 920 -1060 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -940 0 0 {name=MPR10
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -970 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -940 0 0 {name=l210 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 920 -910 0 1 {name=l211 sig_type=std_logic lab=copy_ref}
+C {devices/lab_pin.sym} 920 -940 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -820 0 0 {name=MPR11
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -850 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -820 0 0 {name=l302 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 920 -790 0 1 {name=l303 sig_type=std_logic lab=copy_ref}
+C {devices/lab_pin.sym} 920 -820 0 1 {name=l304 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -700 0 0 {name=MPR12
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -730 0 1 {name=l305 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -700 0 0 {name=l306 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 920 -670 0 1 {name=l307 sig_type=std_logic lab=copy_ref}
+C {devices/lab_pin.sym} 920 -700 0 1 {name=l308 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -580 0 0 {name=MPR13
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -610 0 1 {name=l309 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -580 0 0 {name=l310 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 920 -550 0 1 {name=l311 sig_type=std_logic lab=copy_ref}
+C {devices/lab_pin.sym} 920 -580 0 1 {name=l312 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -460 0 0 {name=MPR14
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -490 0 1 {name=l313 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -460 0 0 {name=l314 sig_type=std_logic lab=tref}
+C {devices/lab_pin.sym} 920 -430 0 1 {name=l315 sig_type=std_logic lab=copy_ref}
+C {devices/lab_pin.sym} 920 -460 0 1 {name=l316 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -220 0 0 {name=MQC
 l=1u
 w=1u

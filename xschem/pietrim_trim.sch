@@ -48,8 +48,8 @@ effect keeps the feed
 drain out of GIDL} -60 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 380 0 0 {name=MF
 l=10u
-w=20u
-ng=2
+w=80u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l10 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l11 sig_type=std_logic lab=loop_in}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {two fingers of core M4,
-10u/10u each: 2 x I4} -60 430 0 0 0.2 0.2 {}
+40u/10u each: 2 x I4} -60 430 0 0 0.2 0.2 {}
 T {trim array} 240 -180 0 0 0.3 0.3 {}
 T {unit 2u/8u, 3.3 % sigma} 400 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -60 0 0 {name=MB
