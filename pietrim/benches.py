@@ -29,18 +29,20 @@ def environment(name):
 
 
 def register_lines(codes_at):
+    """The trim register on the macro's supply: each pin is its bit times vdd, through 10 kOhm and 50 fF."""
     lines = []
     for bit in range(5):
         points, last = [], None
         for moment, code in codes_at:
             level = trim.pins(code)[bit]
             if last is None:
-                points.append(f"0 {{{level}*vdd}}")
+                points.append(f"0 {level}")
             else:
-                points.append(f"{moment:.9g} {{{last}*vdd}}")
-                points.append(f"{moment + EDGE_S:.9g} {{{level}*vdd}}")
+                points.append(f"{moment:.9g} {last}")
+                points.append(f"{moment + EDGE_S:.9g} {level}")
             last = level
-        lines.append(f"vtrim{bit} trim_drive{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"vlevel{bit} level{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"btrim{bit} trim_drive{bit} 0 v = v(vdd)*v(level{bit})")
         lines.append(f"rtrim{bit} trim_drive{bit} trim{bit} 10k")
         lines.append(f"ctrim{bit} trim{bit} 0 50f")
     return lines

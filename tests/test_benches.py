@@ -5,11 +5,18 @@ from pietrim import DataError, benches
 
 def test_register_steps_the_pins():
     lines = benches.register_lines([(0.0, -16), (200e-6, -15), (220e-6, 0)])
-    trim4 = next(line for line in lines if line.startswith("vtrim4 "))
-    trim0 = next(line for line in lines if line.startswith("vtrim0 "))
+    level4 = next(line for line in lines if line.startswith("vlevel4 "))
+    level0 = next(line for line in lines if line.startswith("vlevel0 "))
     # -16 is 10000, -15 is 10001 and 0 is 00000
-    assert trim4 == "vtrim4 trim_drive4 0 pwl(0 {1*vdd} 0.0002 {1*vdd} 0.00020001 {1*vdd} 0.00022 {1*vdd} 0.00022001 {0*vdd})"
-    assert trim0 == "vtrim0 trim_drive0 0 pwl(0 {0*vdd} 0.0002 {0*vdd} 0.00020001 {1*vdd} 0.00022 {1*vdd} 0.00022001 {0*vdd})"
+    assert level4 == "vlevel4 level4 0 pwl(0 1 0.0002 1 0.00020001 1 0.00022 1 0.00022001 0)"
+    assert level0 == "vlevel0 level0 0 pwl(0 0 0.0002 0 0.00020001 1 0.00022 1 0.00022001 0)"
+
+
+def test_register_follows_the_supply():
+    lines = benches.register_lines([(0.0, -1)])
+    for bit in range(5):
+        assert f"btrim{bit} trim_drive{bit} 0 v = v(vdd)*v(level{bit})" in lines
+        assert f"rtrim{bit} trim_drive{bit} trim{bit} 10k" in lines
 
 
 def test_means_by_key_and_output():
