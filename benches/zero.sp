@@ -11,7 +11,7 @@ x1 vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy pietrim
 * zero-current state, held through the initial operating point and released at t = 0; the
 * forced operating point needs 1 TOhm shunts, and the release tighter absolute tolerances,
 * to converge on every mismatch sample
-.ic v(x1.xo.pq)={vdd} v(x1.xo.xc.py)={vdd} v(x1.loop)=0 v(x1.xo.st)={vdd}
+.ic v(x1.xo.pq)={vdd} v(x1.xo.py)={vdd} v(x1.loop)=0 v(x1.xo.st)={vdd}
 
 .control
 save i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) v(rdy) v(vdd)

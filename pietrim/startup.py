@@ -104,27 +104,71 @@ def figures(time, currents, rdy, vdd, after=0.0):
             "ready_min_pct": min(ratios) * 100, "rdy_early": int(early)}
 
 
+def step_figures(time, currents, rdy, vdd, steps, window=FINAL_WINDOW_S):
+    """Each supply step's lowest output while ready is high and its overshoot, both in %.
+
+    A step runs from its start to the next one (or the end of the run). The lowest output is taken
+    against the lower of the finals before and after the step, the overshoot against the higher.
+    """
+    if not steps or any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise DataError("the step times must be given in increasing order")
+    ends = list(steps[1:]) + [time[-1]]
+    high = [is_high(level, supply) for level, supply in zip(rdy, vdd)]
+    results = []
+    for start, end in zip(steps, ends):
+        before = [final_value(time, wave, window, end=start) for wave in currents]
+        after = [final_value(time, wave, window, end=end) for wave in currents]
+        for index, (old, new) in enumerate(zip(before, after)):
+            if not (old > 0 and new > 0):
+                raise DataError(f"output {index} is not a sourced current around the step at {start * 1e6:g} us")
+        lower = [min(old, new) for old, new in zip(before, after)]
+        upper = [max(old, new) for old, new in zip(before, after)]
+        inside = [index for index, moment in enumerate(time) if start <= moment < end]
+        if not high[inside[-1]]:
+            raise DataError(f"the ready flag is low at the end of the step at {start * 1e6:g} us")
+        lowest = min(min(wave[index] / reference for wave, reference in zip(currents, lower))
+                     for index in inside if high[index])
+        highest = max(max(wave[index] / reference for wave, reference in zip(currents, upper))
+                      for index in inside)
+        results.append({"ready_low_pct": lowest * 100, "overshoot_pct": (highest - 1) * 100})
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Start-up figures of the macro runs in a folder")
     parser.add_argument("folder")
-    parser.add_argument("kind", help="file prefix: ramp, zero or retrim")
+    parser.add_argument("kind", help="file prefix: ramp, zero, retrim or step")
     parser.add_argument("--after", type=float, default=0.0, help="time of the event in seconds (code change)")
+    parser.add_argument("--steps", help="step: start times of the supply steps in seconds, with commas between them")
     args = parser.parse_args(argv)
     files = sorted(Path(args.folder).glob(f"{args.kind}_*.txt"))
     if not files:
         print(f"error: no {args.kind}_*.txt waveforms in {args.folder}", file=sys.stderr)
         return 2
+    if (args.kind == "step") != (args.steps is not None):
+        print("error: --steps goes with the kind step, and only with it", file=sys.stderr)
+        return 2
     for path in files:
         try:
-            result = figures(*read_waves(path), after=args.after)
-        except DataError as error:
+            waves = read_waves(path)
+            if args.kind == "step":
+                steps = [float(value) for value in args.steps.split(",")]
+                results = step_figures(*waves, steps)
+            else:
+                results = [figures(*waves, after=args.after)]
+        except ValueError as error:
             print(f"error: {path.name}: {error}", file=sys.stderr)
             return 2
         print(f"* {path.stem}")
-        for name, value in result.items():
-            if name == "rdy_early" and args.kind != "ramp":
-                continue
-            print(f"{name} = {value:.4g}")
+        # a step file names its edge, e.g. step_10us.txt: ready_low_10us_pct
+        edge = path.stem[len(args.kind) + 1:]
+        for result in results:
+            for name, value in result.items():
+                if name == "rdy_early" and args.kind != "ramp":
+                    continue
+                if args.kind == "step":
+                    name = name.replace("_pct", f"_{edge}_pct")
+                print(f"{name} = {value:.4g}")
     return 0
 
 

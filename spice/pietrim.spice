@@ -2,11 +2,12 @@
 
 * Estimated wire loads: about 0.2 fF/um of Metal2 over the expected route lengths between
 * blocks (core to trim and flag about 100 um, trim to distribution about 50 um). They are
-* estimates for the schematic, not extracted values.
+* estimates for the schematic, not extracted values. tref and py run between vdd lines, so their load
+* is to vdd: a load to ground would have to be slewed by their bias currents when the supply moves.
 
 .subckt pietrim_open vdd vss trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy loop_in loop_out
-xc vdd vss loop_in loop_out pq st tail pietrim_core
-xt vdd vss loop_in tail trim0 trim1 trim2 trim3 trim4 itrim tref pietrim_trim
+xc vdd vss loop_in loop_out pq st tail py pietrim_core
+xt vdd vss loop_in tail trim0 trim1 trim2 trim3 trim4 itrim tref py pq pietrim_trim
 xd vdd vss itrim iout0 iout1 iout2 iout3 pietrim_dist
 xf vdd vss loop_in tail pq tref st rdy pietrim_flag
 
@@ -16,7 +17,8 @@ cwire_loop_out loop_out vss 20f
 cwire_tail tail vss 20f
 cwire_pq pq vss 20f
 cwire_st st vss 20f
-cwire_tref tref vss 20f
+cwire_tref tref vdd 20f
+cwire_py py vdd 20f
 cwire_itrim itrim vss 10f
 .ends
 

@@ -18,7 +18,8 @@ T {start-up} 1160 -520 0 0 0.3 0.3 {}
 T {pull-up: 70 in series, L = 700 um, at least 10 nA at ss 2.2 V 0 C, about 44 nA at tt} 1270 -410 0 0 0.2 0.2 {}
 T {kill: k = 2 copies of M5, flips st above Ipull/2} 1270 -210 0 0 0.2 0.2 {}
 T {clamp: feeds M5 while st is high, reverse biased in operation} 1270 -60 0 0 0.2 0.2 {}
-T {kick: 2 x 100 um2 gate from vdd lifts st during a supply ramp, so the pull-up need not charge it alone} 1270 140 0 0 0.2 0.2 {}
+T {kick: 2 x 100 um2 gate from vdd lifts st during a supply ramp, so the pull-up need not charge it alone;
+it reaches st through Msw only while loop_out is low, and Mrst empties it while the core runs} 1270 140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -320 0 0 {name=p3 lab=loop_in}
@@ -26,6 +27,7 @@ C {devices/iopin.sym} -600 -280 0 0 {name=p4 lab=loop_out}
 C {devices/iopin.sym} -600 -240 0 0 {name=p5 lab=pq}
 C {devices/iopin.sym} -600 -200 0 0 {name=p6 lab=st}
 C {devices/iopin.sym} -600 -160 0 0 {name=p7 lab=tail}
+C {devices/iopin.sym} -600 -120 0 0 {name=p8 lab=py}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M2
 l=8u
 w=16u
@@ -64,7 +66,7 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l18 sig_type=std_logic lab=loop_in}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 20 20 0 0 {name=R4
 w=0.5e-6
-l=1775e-6
+l=1755e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -166,7 +168,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l91 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l91 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=Mkick2
@@ -178,7 +180,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l95 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l95 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -200 0 0 {name=Mst
@@ -194,3 +196,29 @@ C {devices/lab_pin.sym} 1580 -200 0 0 {name=l99 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {start device: st pulls py down while the core is idle, so M1 starts without waiting on the clamp} 1670 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 320 0 0 {name=Msw
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 290 0 1 {name=l300 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1220 350 0 1 {name=l301 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 1180 320 0 0 {name=l302 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 1220 320 0 1 {name=l303 sig_type=std_logic lab=vdd}
+T {kick switch: on while loop_out is low} 1270 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 440 0 0 {name=Mrst
+l=10u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 410 0 1 {name=l304 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1220 470 0 1 {name=l305 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 440 0 0 {name=l306 sig_type=std_logic lab=loop_out}
+C {devices/lab_pin.sym} 1220 440 0 1 {name=l307 sig_type=std_logic lab=vss}
+T {two copies of M5: holds kick low in operation, so a supply step cannot reach st} 1270 420 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -72 -6 0 0 0.3 0.3 {}
 T {@name} 135 -82 0 0 0.2 0.2 {}
-P 4 5 130 -70 -130 -70 -130 70 130 70 130 -70 {}
+P 4 5 130 -70 -130 -70 -130 90 130 90 130 -70 {}
 B 5 147.5 -62.5 152.5 -57.5 {name=vdd dir=inout}
 L 7 130 -60 150 -60 {}
 T {vdd} 125 -64 0 1 0.2 0.2 {}
@@ -27,3 +27,6 @@ T {st} 125 36 0 1 0.2 0.2 {}
 B 5 147.5 57.5 152.5 62.5 {name=tail dir=inout}
 L 7 130 60 150 60 {}
 T {tail} 125 56 0 1 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=py dir=inout}
+L 7 130 80 150 80 {}
+T {py} 125 76 0 1 0.2 0.2 {}

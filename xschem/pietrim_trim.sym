@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -72 -6 0 0 0.3 0.3 {}
 T {@name} 135 -122 0 0 0.2 0.2 {}
-P 4 5 130 -110 -130 -110 -130 110 130 110 130 -110 {}
+P 4 5 130 -110 -130 -110 -130 150 130 150 130 -110 {}
 B 5 147.5 -102.5 152.5 -97.5 {name=vdd dir=inout}
 L 7 130 -100 150 -100 {}
 T {vdd} 125 -104 0 1 0.2 0.2 {}
@@ -39,3 +39,9 @@ T {itrim} 125 76 0 1 0.2 0.2 {}
 B 5 147.5 97.5 152.5 102.5 {name=tref dir=inout}
 L 7 130 100 150 100 {}
 T {tref} 125 96 0 1 0.2 0.2 {}
+B 5 147.5 117.5 152.5 122.5 {name=py dir=inout}
+L 7 130 120 150 120 {}
+T {py} 125 116 0 1 0.2 0.2 {}
+B 5 147.5 137.5 152.5 142.5 {name=pq dir=inout}
+L 7 130 140 150 140 {}
+T {pq} 125 136 0 1 0.2 0.2 {}
