@@ -1,16 +1,21 @@
 # Pietrim build, run and test
 
 CELLS := pietrim_core pietrim_trim pietrim_dist pietrim_flag
+DRAWN := pietrim_core pietrim_trim
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIG := signoff/pietrim.toml
 PYTHON ?= python3
 
-.PHONY: all netlists run test pytest signoff clean
+.PHONY: all netlists layout run test pytest signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 # xschem can exit 1 with no netlist when HOME has no .xschem, and runs started together can
 # cut a netlist short, so the folder is made first and undo is kept in memory.
@@ -18,6 +23,13 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ && grep -q '^\.ends' $@ || { echo "error: $@ is not a whole subcircuit"; rm -f $@; exit 1; }
+
+# Each drawn cell is one Magic script that writes its GDS into build/layout.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.magic.log 2>&1 < /dev/null || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "error: $@ was not written"; tail -20 $(@D)/$*.magic.log; exit 1; }
 
 # the macro at tt, centre code: its four outputs
 run: netlists
