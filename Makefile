@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIG := signoff/pietrim.toml
 PYTHON ?= python3
 
-.PHONY: all netlists layout run test pytest signoff clean
+.PHONY: all netlists layout run crossings test pytest signoff clean
 
 all: netlists layout
 
@@ -24,17 +24,24 @@ build/xschem/%.spice: xschem/%.sch
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ && grep -q '^\.ends' $@ || { echo "error: $@ is not a whole subcircuit"; rm -f $@; exit 1; }
 
-# Each drawn cell is one Magic script that writes its GDS into build/layout.
+# Each drawn cell is one Magic script that writes its GDS into build/layout. Magic leaves
+# EXTBlock (111/0) off the poly resistors, so it is drawn afterwards over each resistor's pSD.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.magic.log 2>&1 < /dev/null || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "error: $@ was not written"; tail -20 $(@D)/$*.magic.log; exit 1; }
+	$(or $(PYTHON_EXE),$(PYTHON)) -c 'import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); top = layout.top_cell(); shapes = lambda n: db.Region(top.begin_shapes_rec(layout.layer(n, 0))); top.shapes(layout.layer(111, 0)).insert(shapes(14).merged().interacting(shapes(128))); layout.write(sys.argv[1])' $@
 
 # the macro at tt, centre code: its four outputs
 run: netlists
 	signoff sim $(CONFIG) top --corner tt
 	@grep -h '^iout_na' build/signoff/pietrim.sim.top/spec/top/tt/run.log
+
+# the shortest benches at every crossing of process, passives, supply and temperature, outside
+# CI; writes doc/crossings.md
+crossings: netlists
+	$(PYTHON) -m pietrim.study
 
 test: pytest signoff
 

@@ -11,11 +11,7 @@ x1 vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy pietrim
 * The listing is read at the last time point of a settled transient, never from a lone
 * operating point.
 .control
-save all @n.x1.xo.xc.xmc.nsg13_hv_nmos[ids]
 tran 0.1u 400u
-meas tran clamp_a avg @n.x1.xo.xc.xmc.nsg13_hv_nmos[ids] from=380u to=400u
-let clamp = abs(clamp_a)*1e9
-echo clamp_na = $&clamp
 show all : ids vds vdss
 .endc
 .end

@@ -13,9 +13,9 @@ from . import trim
 from .errors import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
-SETTLE_S = 200e-6
-CODE_S = 20e-6
-READ_S = 5e-6
+SETTLE_S = 150e-6
+CODE_S = 12e-6
+READ_S = 4e-6
 DRIFT_RUN_S = 300e-6
 DRIFT_TEMPERATURES = (0, 70)
 EDGE_S = 10e-9

@@ -32,6 +32,25 @@ slow_cold.
 with the forced nodes failed. The transient decks use gear with gmin of 1e-13 and 1000
 operating-point iterations and no shunts.
 
+**Trim range lost at the crossed corners.** With rhigh under M4 the untrimmed output at 27 C,
+3.3 V read 77.2 nA on a nominal ff die with wcs passives and 137.1 nA on an ss die with bcs ones
+(the trim bench with `--at temp=27 --at vdd=3.3`), against the 78.9 to 140 nA the array covers,
+because the degenerated current follows the rhigh sheet (-25 to +25 %). R4 is now rppd (-10 to
++10 %). With rppd alone the drift reached -16.6 % at 70 C, since rhigh's -0.23 %/K had been
+holding it up. Widening M4 to W/L 4 (weak inversion) makes the loop's dVGS lean PTAT and brought
+the drift back to -9.9 to +5.7 %; the crossed corners now read 89 and 119 nA untrimmed and the
+trim range keeps at least 3.8 LSB over 30 samples at every corner.
+
+**Flag comparisons too narrow.** The core comparison read 3.6 % sigma at tt over 20 samples,
+about 6 sigma at a 22 % margin but under 5 sigma at slow_cold. Turning off the mismatch of all
+devices but one (`mm_ok=0` on the rest) showed M4 alone giving 2.1 %, more than the sink, M2 and
+the pq copy. M4 is now 40u/10u (400 um2), M2 and M3 16u/8u, and both comparisons keep over 7 sigma.
+
+**Start path fired by a fast supply step.** A 1 us step from 2.2 to 3.6 V lifted st to 1.16 V
+through the kick capacitors, the start device pulled py down and the outputs overshot by 98 %.
+The kick capacitors now drive their own node, which reaches st only while loop_out is low and is
+held at ground by two copies of M5 while the core runs; the overshoot is now 6 %.
+
 ## Trim mirror
 
 **Line regulation at fast_hot.** With the feed drain directly on tref the block alone gave
@@ -55,6 +74,18 @@ is now a diode like the distribution input, and the dip is 93 % at worst.
 **Slow reference.** tref carries about 3 pF of unit gates and slewed for 45 to 60 us at
 slow_cold on 39 nA. The feed is now two M4 fingers (about 78 nA) into the same 44 reference
 units, so a unit carries about 1.8 nA and itrim is about 100 nA.
+
+**Outputs dip on a supply step.** A 10 us step from 3.6 to 2.2 V dipped the outputs to 77 %
+with rdy high. The cause was displacement current, not slewing of the gate nodes: as vdd falls,
+the drain junctions of the 56 array units (drains at itrim, to their n-well at vdd) and the large
+MF drain (which followed tref through the 1u/1u diode) pull about 10 nA out of the signal path,
+the same at twice the bias current. Array drains are now steered to isum and dsum, each held by a
+PMOS cascode on py, so they follow vdd; MF has an NMOS cascode on a fixed vbf in place of the
+diode; tref's route runs between vdd lines. The dip is now 96 % (10 us) and 92 % (1 us).
+
+**Slow start from a 4 nA cascode bias.** A first cascode bias of two diodes on its own 4 nA sink
+charged its gates in 20 to 30 us and pushed the ramp settling to 61 us at slow_cold. The array
+cascodes now sit on py and vbf comes from a copy of M2, and the ramp settles in 34 to 56 us.
 
 ## Distribution mirror
 
@@ -94,3 +125,10 @@ code one window before it is read, and a pytest case checks every window against
 **Device listing cut names short.** ngspice's `show` prints at most 20 characters of an
 instance path, so long names could not be matched. The macro's instances have short names
 (x1.xo.xc.xm4) and the headroom reader fails on a name it finds cut short.
+
+**Stalled transients with a coarser print step.** `tran 1u` or a maximum step of 2 us made
+ngspice stop with 'timestep too small' on about half the mismatch samples, early in the ramp or
+in the first tens of microseconds, with gear and with trap. ngspice sets its least step to
+1e-11 of the maximum step, and these runs need steps near 1e-18 s to get past a few points, so
+the transient decks keep a 0.1 us step and save time by shorter runs instead (the trim sweep now
+settles for 150 us and holds each code for 12 us).
