@@ -7,9 +7,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIG := signoff/pietrim.toml
+
 PYTHON ?= python3
 
-.PHONY: all netlists layout run crossings test pytest signoff clean
+.PHONY: all netlists layout layout-png run crossings test pytest signoff clean
 
 all: netlists layout
 
@@ -33,6 +34,12 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "error: $@ was not written"; tail -20 $(@D)/$*.magic.log; exit 1; }
 	$(or $(PYTHON_EXE),$(PYTHON)) -c 'import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); top = layout.top_cell(); shapes = lambda n: db.Region(top.begin_shapes_rec(layout.layer(n, 0))); top.shapes(layout.layer(111, 0)).insert(shapes(14).merged().interacting(shapes(128))); layout.write(sys.argv[1])' $@
 
+# small pictures of the drawn cells for the documents, generated and committed
+layout-png: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
 # the macro at tt, centre code: its four outputs
 run: netlists
 	signoff sim $(CONFIG) top --corner tt
@@ -48,7 +55,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# the drawn cells first (DRC, LVS, extraction), then every row of the macro on their extraction
+signoff: netlists layout
+	signoff run signoff/pietrim_core.toml
+	signoff run signoff/pietrim_trim.toml
 	signoff run $(CONFIG)
 
 clean:
