@@ -398,11 +398,11 @@ set y_tail [expr {$y_mf - 6.2}]
 for {set strip 0} {$strip <= 10} {incr strip} {
     set x [expr {$x_mf + ($strip - 5) * $finger}]
     if {$strip % 2 == 1 || $strip == 0 || $strip == 10} {
-        vline m2 $x [expr {$y_mf + 4.9}] [expr {$y_feed + 0.15}]
-        via via2 $x $y_feed
-    } else {
         vline m2 $x [expr {$y_tail - 0.15}] [expr {$y_mf - 4.9}]
         via via2 $x $y_tail
+    } else {
+        vline m2 $x [expr {$y_mf + 4.9}] [expr {$y_feed + 0.15}]
+        via via2 $x $y_feed
     }
 }
 hline m3 $y_feed [expr {$x_mf - 5 * $finger - 0.15}] [expr {$x_mf + 5 * $finger + 0.15}]
@@ -410,7 +410,9 @@ hline m3 $y_tail [expr {$x_mf - 5 * $finger - 0.15}] [expr {$x_mf + 5 * $finger 
 pin tail 4 m3 [expr {$x_mf - 5 * $finger - 0.15}] [expr {$y_tail - 0.1}] [expr {$x_mf - 5 * $finger + 0.25}] [expr {$y_tail + 0.1}]
 
 # Gates of the working fingers are joined on top. Each dummy finger's gate goes to its outer
-# strip, so all of its terminals are on feed and LVS drops it as a shorted dummy.
+# strip, so all of its terminals are on tail and LVS drops it as a shorted dummy. The outer
+# strips are sources: on feed, the dummies' gate area would load the cascoded feed drain,
+# which must stay still when the supply steps.
 hline m1 [expr {$y_mf + 5.22}] [expr {$x_mf - 4 * $finger + 0.21}] [expr {$x_mf + 4 * $finger - 0.21}] 0.21
 pin loop_in 3 m1 [expr {$x_mf - 4 * $finger + 0.21}] [expr {$y_mf + 5.115}] [expr {$x_mf - 4 * $finger + 1.21}] [expr {$y_mf + 5.325}]
 foreach side {-1 1} {

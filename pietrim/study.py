@@ -43,19 +43,22 @@ def command(corner, temperature, supply, out):
 
 
 def read_values(path):
-    """Worst value of each row from signoff's values.csv, by row name."""
+    """Worst value of each row from signoff's values.csv, by row name, and the netlists it ran on."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise DataError(f"{path}: can't read ({error.strerror})") from error
-    values = {}
+    values, netlists = {}, set()
     for row in rows:
         try:
             values[row["row"]] = float(row["value"])
+            netlists.add(row["netlist"])
         except (KeyError, TypeError, ValueError) as error:
             raise DataError(f"{path}: garbled line {row!r}") from error
-    return values
+    if not values:
+        raise DataError(f"{path}: no rows")
+    return values, netlists
 
 
 def read_verdicts(text):
@@ -73,8 +76,8 @@ def run_case(case, root):
     out.mkdir(parents=True, exist_ok=True)
     (out / "study.log").write_text(log)
     verdicts = read_verdicts(log)
-    values = read_values(out / "spec" / "values.csv")
-    return case, verdicts, values
+    values, netlists = read_values(out / "spec" / "values.csv")
+    return case, verdicts, values, netlists
 
 
 def status(verdicts):
@@ -84,19 +87,19 @@ def status(verdicts):
 
 
 def table(results):
-    lines = ["| case | process | passives | " + " | ".join(label for _, label in COLUMNS) + " | rows |",
-             "|" + "---|" * (len(COLUMNS) + 4)]
-    for (corner, temperature, supply), verdicts, values in results:
+    lines = ["| case | process | passives | " + " | ".join(label for _, label in COLUMNS) + " | netlist | rows |",
+             "|" + "---|" * (len(COLUMNS) + 5)]
+    for (corner, temperature, supply), verdicts, values, netlists in results:
         process, passives = CORNERS[corner]
         cells = [f"{values[row]:.4g}" if row in values else "none" for row, _ in COLUMNS]
         lines.append(f"| {case_name(corner, temperature, supply)} | {process} | {passives} | " + " | ".join(cells)
-                     + f" | {status(verdicts)} |")
+                     + f" | {', '.join(sorted(netlists))} | {status(verdicts)} |")
     return "\n".join(lines)
 
 
 def report(results):
     example = " ".join(command("slow_cold", 0, 2.2, "build/crossings/slow_cold_0C_2.2V"))
-    missed = [case_name(*case) for case, verdicts, _ in results if status(verdicts) != "met"]
+    missed = [case_name(*case) for case, verdicts, _, _ in results if status(verdicts) != "met"]
     summary = ("Every judged row is met in every case." if not missed
                else f"Cases with a missed row: {', '.join(missed)}.")
     return f"""# Crossings study
@@ -107,8 +110,9 @@ The paired corners of the sign-off put slow transistors with high-ohmic passives
 low-ohmic passives. This study runs the shortest bench of each block (the broken-loop sweep, the
 release from zero current at codes -16, 0 and +15, the macro at the centre code, and the headroom
 listing) at every crossing that the specification's ranges allow: ss and ff transistors, each with
-bcs and with wcs passives, at 2.2 and 3.6 V, at 0 and 70 C, on the schematics with estimated wire
-loads. Rows that the sign-off holds over mismatch (the loop and zero rows) run on its first two
+bcs and with wcs passives, at 2.2 and 3.6 V, at 0 and 70 C, on the netlists that the sign-off
+simulates (the drawn core and trim array extracted, the rest schematic with estimated wire
+loads; the netlist column says which). Rows that the sign-off holds over mismatch (the loop and zero rows) run on its first two
 fixed-seed samples, the others without mismatch. Each case is one `signoff sim` run in its own
 folder, for example:
 

@@ -12,7 +12,7 @@ def test_every_crossing_once():
 def test_values_by_row(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nloop_gap,ss_bcs,41.5,mV,schematic\nheadroom,ss_bcs,-12,mV,schematic\n")
-    assert study.read_values(path) == {"loop_gap": 41.5, "headroom": -12.0}
+    assert study.read_values(path) == ({"loop_gap": 41.5, "headroom": -12.0}, {"schematic"})
 
 
 def test_garbled_values_fail(tmp_path):
@@ -22,6 +22,9 @@ def test_garbled_values_fail(tmp_path):
         study.read_values(path)
     with pytest.raises(DataError):
         study.read_values(tmp_path / "missing.csv")
+    path.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(DataError):
+        study.read_values(path)
 
 
 def test_verdicts_and_status():

@@ -132,3 +132,56 @@ in the first tens of microseconds, with gear and with trap. ngspice sets its lea
 1e-11 of the maximum step, and these runs need steps near 1e-18 s to get past a few points, so
 the transient decks keep a 0.1 us step and save time by shorter runs instead (the trim sweep now
 settles for 150 us and holds each code for 12 us).
+
+**Headroom bench blind on a drawn cell.** The bench picked out stack members, the kill device
+and the segment switches by their schematic instance names, and the clamp current by a device
+probe; an extracted cell renumbers its devices, so both came back empty. The reader now takes
+the netlist that ran and chooses devices by their connections: a series stack is judged by its
+member with the most vds, and the kill device, switches and clamp are named by gate and channel
+nets.
+
+**Crossings study refused one sample.** `signoff sim --samples 1` is refused (0, or 2 or more),
+and `--samples 0` leaves out the loop and zero rows, which carry samples. The study runs two
+fixed-seed samples.
+
+## Layout
+
+**Extra NMOS in LVS (core).** M4's dummy fingers had their gate on vss and their diffusion on
+tail, and only a device with drain, gate and source on one net is dropped as a shorted dummy.
+The dummy gates now go to tail.
+
+**M1.d on thin fingers (core).** The inner contacts of the 0.3 um fingers of the pull-up and the
+M1 stack carried only 0.042 um2 of Metal1. Each has a 0.44 x 0.21 um pad.
+
+**No EXTBlock on rppd (core).** Magic writes rppd without EXTBlock (111/0), which the KLayout
+deck needs to recognise the resistor. The layout rule draws it over each resistor's pSD after
+Magic has written the GDS.
+
+**Array rows cut off their nets (trim).** The isum and segment buses stopped at the periphery's
+height, above the lowest array rows, so rows 1 to 6 were open. The buses now start below row 1.
+
+**MF dummy fingers (trim).** The far dummy was unconnected because the feed rail ended at MC,
+and with gates on vss neither dummy was dropped by LVS. They were then tied wholly to feed,
+which put their gate area (about 0.3 pF) on the cascoded feed drain; a 1 us supply step from
+3.6 to 2.2 V dipped the outputs to 73 % with the extracted cell against 92 % on the schematic.
+MF's outer strips are now sources and the dummies sit wholly on tail (77.5 %).
+
+**M2.c1 and NW.e1 (trim).** The itrim Metal2 ended flush with its via, and the n-well enclosed
+the 1 um end ties by 0.6 um against 0.62 um. Both were extended.
+
+## Supply steps of 1 us (three attempts)
+
+The row on 1 us supply steps (lowest output while ready is high, at least 80 % of the lower
+final) is met on the schematic (92 %) and missed on the extracted cells, best 77.5 % at
+slow_cold on the step from 3.6 to 2.2 V. The 10 us steps read 95 % or more everywhere.
+
+1. Steered array drains on cascodes held by py, a cascode on the feed, tref's and py's routes
+   between vdd lines (schematic 92 %, extracted 73 %).
+2. MF's dummy fingers moved from the feed drain to tail (extracted 77.5 %).
+3. A 300 fF hold capacitor on vbf, so that the feed cascode's gate rides out the pq lag
+   (extracted 79.2 % in a stand-alone run at slow_cold; not kept, since it still misses and
+   slows the bias).
+
+In the extracted runs the reference and the output diode lag the edge by 10 to 20 mV for a few
+microseconds, which in weak inversion is a 25 to 50 % current error; closing the gap needs a
+faster reference path than 80 nA can charge, and the row stays open with its best figure.
