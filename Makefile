@@ -6,17 +6,20 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+LUMPED := $(DRAWN:%=build/extracted/%.lumped.spice)
 CONFIG := signoff/pietrim.toml
 
 PYTHON ?= python3
 
-.PHONY: all netlists layout layout-png run crossings test pytest signoff clean
+.PHONY: all netlists layout extracted layout-png run crossings test pytest signoff clean
 
-all: netlists layout
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
+
+extracted: $(LUMPED)
 
 # xschem can exit 1 with no netlist when HOME has no .xschem, and runs started together can
 # cut a netlist short, so the folder is made first and undo is kept in memory.
@@ -33,6 +36,12 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.magic.log 2>&1 < /dev/null || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "error: $@ was not written"; tail -20 $(@D)/$*.magic.log; exit 1; }
 	$(or $(PYTHON_EXE),$(PYTHON)) -c 'import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); top = layout.top_cell(); shapes = lambda n: db.Region(top.begin_shapes_rec(layout.layer(n, 0))); top.shapes(layout.layer(111, 0)).insert(shapes(14).merged().interacting(shapes(128))); layout.write(sys.argv[1])' $@
+
+# Each drawn cell's extraction in the lighter form that the macro's configuration simulates
+# (signoff holds it to the layout and to Magic's capacitance).
+build/extracted/%.lumped.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m pietrim.lump build/extracted/$*.spice $@
 
 # small pictures of the drawn cells for the documents, generated and committed
 layout-png: $(DRAWN:%=doc/%.png)
@@ -56,7 +65,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn cells first (DRC, LVS, extraction), then every row of the macro on their extraction
-signoff: netlists layout
+signoff: netlists layout extracted
 	signoff run signoff/pietrim_core.toml
 	signoff run signoff/pietrim_trim.toml
 	signoff run $(CONFIG)

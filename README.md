@@ -12,9 +12,9 @@ counted at every corner, temperature end and mismatch sample.
  vdd ─┬──────────────────────────┬──────────────────────────┬────────────────────────┐
  ┌────┴─────────────────┐  tail ┌─┴───────────────────┐ itrim ┌┴───────────────────┐    │
  │ pietrim_core         ├──────►│ pietrim_trim        ├──────►│ pietrim_dist       ├─► iout0..3
- │ inverse Widlar, M4   │loop_in│ feed (2 x M4), tref │       │ NMOS input, PMOS   │  (4 x 100 nA,
- │ degenerated, clamp,  │       │ reference, steered  │       │ cascoded 1:1 x 4   │   sourcing)
- │ start node and kick  │       │ 5-bit array         │       └────────────────────┘
+ │ inverse Widlar, M4   │loop_in│ feed (2 x M4) with  │       │ NMOS input, PMOS   │  (4 x 100 nA,
+ │ on rppd, clamp,      │  py   │ cascode, tref,      │       │ cascoded 1:1 x 4   │   sourcing)
+ │ start node and kick  │  pq   │ steered 5-bit array │       └────────────────────┘
  └──┬───────┬───────────┘       └──────▲────────┬─────┘
     │       │ loop_in, tail, pq, st    │ trim[4:0]    │ tref       ┌──────────────┐
     │       └──────────────────────────┼──────────────┴──────────► │ pietrim_flag ├─► rdy
@@ -23,83 +23,67 @@ counted at every corner, temperature end and mismatch sample.
 ```
 
 The leaf cells are xschem schematics in `xschem/`; `spice/pietrim.spice` holds `pietrim_open`
-(loop pins separate, for the sweep) and `pietrim` (loop joined), with the estimated wire loads.
+(loop pins separate, for the sweep) and `pietrim` (loop joined), with the estimated loads of the
+routes between blocks. The core and the trim array are drawn (`layout/`), and every row is
+simulated on their extracted layouts.
 
 ## How it works
 
 The core is an inverse Widlar generator. M4 (gate loop_in) pulls its current through two series
-PMOS diodes M2 and M3, and M1, driven from their bottom node, feeds the NMOS diode M5 whose
-gate line is loop_out. A kit rhigh resistor under M4 divides its transconductance, which keeps
-the slope at the operating crossing between 0.10 and 0.20 and makes the M4 current nearly flat
-in temperature. Every device that copies the core's output is a finger of M4 on the same gate
-and the same degenerated source node (tail): the trim feed (two fingers) and the flag's sinks.
+PMOS diodes M2 and M3, and M1, driven from their bottom node py, feeds the NMOS diode M5 whose
+gate line is loop_out. An rppd resistor of about 0.9 MOhm under M4 divides its transconductance,
+which keeps the slope at the operating crossing near 0.1 to 0.15, and sets the M4 current. We
+chose rppd because its sheet moves only -10 to +10 % over the passive corners, so the untrimmed
+current stays inside the trim range when transistors and passives go opposite ways. M4 runs in
+weak inversion (W/L 4), which tilts the loop's dVGS towards PTAT and keeps the drift near +-10 %.
+Every device that copies the core's output is a finger of M4 on the same gate and the same
+degenerated source node (tail): the trim feed (two fingers) and the flag's sinks.
 
 At zero current a 700 um pull-up holds the start node st high. st drives a diode clamp into M5
-and a start device that pulls M1's gate down, and two MOS capacitors from vdd lift st during a
-supply ramp. Once the core runs, the kill device (two copies of M5) holds st near 0 V, so the
-clamp and the start device are off.
+and a start device that pulls py down. Two MOS capacitors from vdd lift st during a supply ramp,
+through a switch that is on only while loop_out is low; in operation a reset device empties
+them, so a fast supply step cannot fire the start path. Once the core runs, the kill device (two
+copies of M5) holds st near 0 V, so the clamp and the start device are off.
 
-The trim feed sinks from the reference diode tref, 44 units of 2u/8u. The array has 40 base
-units and segments of 1, 2, 4, 8 and 16 units, all on tref, and each segment's drain is steered
-either to itrim or to a dump diode, so a code change moves no charge onto tref. The code is
-signed (two's complement on trim4..trim0) and all pins low is the centre, 56 units, about
+The trim feed sinks from the reference diode tref, 44 units of 2u/8u, through an NMOS cascode
+whose gate vbf comes from a copy of M2, so the large feed drain stays still when the supply
+moves. The array has 40 base units and segments of 1, 2, 4, 8 and 16 units, all on tref. Each
+segment's drain is steered by PMOS switches to isum (into itrim) or to dsum (to ground), and
+both nodes are held by PMOS cascodes whose gate is the core's py, two diode drops below vdd. The
+unit drains therefore follow the supply, and a code change moves no charge onto tref. The code
+is signed (two's complement on trim4..trim0) and all pins low is the centre, 56 units, about
 100 nA. The distribution block mirrors itrim 1:1 into four cascoded outputs.
 
-The flag asserts rdy when two comparisons agree and st is low: a sink of the M4 family against
-a PMOS copy on pq (the core has settled) and a sink against a PMOS copy on tref (the reference
-has settled). Each copy wins by a set margin in steady state.
+The flag asserts rdy when two comparisons agree and st is low: a sink of the M4 family against a
+PMOS copy on pq (the core has settled) and a sink against fourteen tref units (the reference has
+settled). The copies win by about 22 % and 13 % in steady state, each over seven times its own
+mismatch sigma, which needed 400 um2 for M4 and 128 um2 for M2.
 
 ## Ports
 
 | pin | direction | meaning |
 |---|---|---|
 | vdd, vss | supply | 2.2 to 3.6 V, ground |
-| trim0..trim4 | in | signed trim code s = -16..+15, static CMOS levels from the trim register; all low is s = 0 |
+| trim0..trim4 | in | signed trim code s = -16..+15 at vdd level, static, from a trim register on the same supply; all low is s = 0 |
 | iout0..iout3 | out | 100 nA each after trim, sourcing into the consumer's NMOS input diode |
 | rdy | out | push-pull at vdd level, high when the bias has settled |
 
+## Layout
+
+| cell | size | matching | picture |
+|---|---|---|---|
+| pietrim_core | 90 x 74 um | M5 with the kill and reset devices as one common-centroid column of 2u/10u units with dummies; M2's two fingers mirrored about M3's own well, with the M1 stack on the same centre line; M4's four fingers between dummies; R4 as 90 rppd segments of 19.5 um | `doc/pietrim_core.png` |
+| pietrim_trim | 108 x 128 um | the 115 units in one array, each group point-symmetric about the centre unit (the 1-unit segment), inside a ring of 60 dummies; tref's tracks run between vdd tracks; MF's eight fingers between dummies, in a substrate tie ring | `doc/pietrim_trim.png` |
+
+Each cell is one Magic script (`layout/*.tcl`) that places the kit's generated devices and wires
+them; `make layout` writes the GDS into `build/layout/`. Each has its own sign-off configuration
+of kind analog (`signoff/pietrim_core.toml`, `signoff/pietrim_trim.toml`) with DRC in the kit's
+KLayout deck, LVS, extraction and one row on the block alone: the core's own broken-loop
+crossings, and the array's largest step. The pictures are generated by `make layout-png`.
+
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads (no layout is drawn
-yet), in the CI run of `signoff run signoff/pietrim.toml` on a clean clone at the commit
-"Steered trim array, faster start-up, flag margins, convergence of the zero release, run
-times in CI". The value is the worst over the corners and samples that the row names. That run
-ended SIGNOFF OPEN: every row is met but the three whose parts are not built, which stand in
-`signoff/pending`.
-
-| row | limit | value | worst at | view |
-|---|---|---|---|---|
-| function_typ | -4 to 4 % | +0.57 % | tt | schematic |
-| iout_trim | -4 to 4 % | -2.60 to +3.68 % | fast_hot, 30 samples a corner | schematic |
-| trim_range | at least 0 LSB | 3.32 LSB | fast_hot, 30 samples | schematic |
-| trim_lsb | at most 3 % | 2.66 % | fast_hot, 30 samples | schematic |
-| drift | -20 to 20 % | -10.5 to +4.8 % | fast_hot 70 C | schematic |
-| drift_stretch | -10 to 10 % (stretch) | -10.5 %, missed | fast_hot 70 C | schematic |
-| line_reg | at most 5 %/V | 0.85 %/V | fast_hot | schematic |
-| loop_one | exactly 1 | 1 everywhere | 3 corners x 0/70 C x 2.2/3.6 V x 30 samples | schematic |
-| loop_slope | at most 0.9 | 0.097 to 0.204 | fast_hot 70 C 2.2 V | schematic |
-| loop_gap | at least 30 mV | 38.7 mV | fast_hot 70 C 2.2 V | schematic |
-| ramp_settle | at most 100 us | 43.6 us | slow_cold, 10 samples | schematic |
-| ramp_ready | at most 100 us | 52.2 us | slow_cold, 10 samples | schematic |
-| ramp_ready_low | at least 80 % | 99.7 % | tt, 10 samples | schematic |
-| zero_settle | at most 100 us | 17.5 us | slow_cold, 10 samples | schematic |
-| zero_ready | at most 100 us | 26.8 us | slow_cold, 10 samples | schematic |
-| zero_ready_low | at least 80 % | 99.7 % | tt, 10 samples | schematic |
-| ramp_settle_stretch | at most 20 us (stretch) | 43.0 us, missed | slow_cold | schematic |
-| zero_settle_stretch | at most 20 us (stretch) | 17.1 us | slow_cold | schematic |
-| iq_typ | at most 1 uA | 0.53 uA | tt | schematic |
-| out_match | sigma at most 1.5 % | 1.01 % | slow_cold, 50 samples | schematic |
-| headroom | at least 0 mV | 450 mV | slow_cold | schematic |
-| model_match | -2 to 2 % | not built (pending) |  |  |
-| rule_lub | 0 violations | not built (pending) |  |  |
-| rule_wide_space | 0 violations | not built (pending) |  |  |
-| ramp_rdy_early (project) | 0 | 0 | every corner | schematic |
-| retrim_ready_low (project) | at least 80 % | 90.5 % | fast_hot | schematic |
-| clamp_leak (project) | at most 0.5 nA | 0.0004 nA | fast_hot | schematic |
-
-The whole run took 28 minutes on 8 cores. Each bench's summed simulation time is printed at the
-end of CI; loop (360 sweeps, 63 min), trim (90 code sweeps, 53 min), ramp and zero (33 runs of
-three transients each, 31 and 22 min) and match (150 runs, 26 min) take most of it.
+RESULTS
 
 ## Running it
 
@@ -108,35 +92,43 @@ and mismatch sample and holds each figure to the specification's limits. Its las
 verdict, and only SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, a row each
 with its reason, and are still run and printed.
 
-Run the macro at tt and print its four outputs:
+| command | what it does |
+|---|---|
+| `make netlists` | the leaf netlists from the schematics, into `build/xschem/` (xschem needs `$HOME/.xschem`, which the Makefile creates) |
+| `make layout` | the GDS of the drawn cells, into `build/layout/` |
+| `make run` | the macro at tt, centre code, and its four outputs |
+| `make test` | pytest on the product code, then `signoff run` on the two drawn cells and on the macro |
+| `make crossings` | the crossings study outside CI, which writes `doc/crossings.md` |
+| `make layout-png` | the layout pictures in `doc/` |
 
-    make run
-
-Run the tests (pytest on the product code, then the whole sign-off):
-
-    make test
-
-The netlists are built from the schematics into `build/xschem/` by `make netlists`. xschem needs
-`$HOME/.xschem`, which the Makefile creates. CI (`.ci/run`) installs pytest and make, builds from
-source and runs `make test`.
+CI (`.ci/run`) installs pytest, the klayout module and make, builds from source and runs
+`make test`, then prints each bench's summed run time.
 
 ## Product code
 
 The Python package `pietrim` holds what the benches and production need:
 
-- `crossings` counts the crossings of a broken-loop sweep with the unit-slope line, takes the
-  operating crossing as the highest stable one, fits its slope over ±10 mV and finds the gap.
+- `crossings` counts the crossings of a broken-loop sweep with the unit-slope line, a point on
+  the line at either end of the sweep included, takes the operating crossing as the highest
+  stable one, fits its slope over ±10 mV and finds the gap.
 - `trim` is the production trim procedure. It reads one untrimmed current at the centre code,
   picks s = round-half-up(56 · 100 nA / I - 56) limited to -16..15 with a range status, measures
   at s and steps by one at most twice towards 100 nA. Its command line reads a CSV whose header
-  names the unit (`die,current_nA`) and writes `die,code,status`:
-  `python3 -m pietrim.trim dies.csv codes.csv`. A current that is not finite, not positive or
-  outside 30 to 300 nA is an error, and nothing is written.
-- `headroom` reads ngspice's device listing and returns the least VDS - VDSsat.
-- `startup` reads the start-up transients and gives settle_us, ready_us and ready_min_pct.
-- `benches` drives the trim and drift benches.
+  names the unit (`die,current_nA`), with or without a byte-order mark, and writes
+  `die,code,status`: `python3 -m pietrim.trim dies.csv codes.csv`. A current that is not finite,
+  not positive or outside 30 to 300 nA, a die listed twice, or an output that is the input, a
+  folder or in a folder that is not there is an error, and nothing is written.
+- `headroom` reads ngspice's device listing and the netlist that ran, and returns the least
+  VDS - VDSsat, choosing devices by their connections so that it works on extracted cells.
+- `startup` reads the start-up and supply-step transients: settle_us, ready_us, ready_min_pct,
+  and each step's lowest output while ready is high and its overshoot. rdy counts as high above
+  half the supply at that moment.
+- `rules` measures two kit rules on a GDS with KLayout: LU.b (N+ active outside a well within
+  20 um of a substrate tie) and the wide-metal spacing on Metal1 to Metal5 and TopMetal2.
+- `benches` drives the trim and drift benches, `sweep` reads the drawn array's code sweep,
+  `study` runs the crossings study and `runtimes` sums each bench's run time.
 
 ## Documents
 
-`doc/design_review.rst` keeps the design review table, `doc/failures.md` the design failures
-met on the way.
+`doc/design_review.rst` keeps the design review table, `doc/failures.md` the design failures met
+on the way, and `doc/crossings.md` the crossings study.
