@@ -105,7 +105,8 @@ def figures(time, currents, rdy, vdd, after=0.0):
 
 
 def step_figures(time, currents, rdy, vdd, steps, window=FINAL_WINDOW_S):
-    """Each supply step's lowest output while ready is high and its overshoot, both in %.
+    """Each supply step's lowest output while ready is high and its overshoot, both in %, and how
+    long ready is low after it, in us.
 
     A step runs from its start to the next one (or the end of the run). The lowest output is taken
     against the lower of the finals before and after the step, the overshoot against the higher.
@@ -130,7 +131,10 @@ def step_figures(time, currents, rdy, vdd, steps, window=FINAL_WINDOW_S):
                      for index in inside if high[index])
         highest = max(max(wave[index] / reference for wave, reference in zip(currents, upper))
                       for index in inside)
-        results.append({"ready_low_pct": lowest * 100, "overshoot_pct": (highest - 1) * 100})
+        low_time = sum(later - moment for index, (moment, later) in enumerate(zip(time, time[1:]))
+                       if start <= moment < end and not high[index])
+        results.append({"ready_low_pct": lowest * 100, "overshoot_pct": (highest - 1) * 100,
+                        "rdy_low_us": low_time * 1e6})
     return results
 
 
@@ -167,7 +171,7 @@ def main(argv=None):
                 if name == "rdy_early" and args.kind != "ramp":
                     continue
                 if args.kind == "step":
-                    name = name.replace("_pct", f"_{edge}_pct")
+                    name = name.replace("_pct", f"_{edge}_pct").replace("_us", f"_{edge}_us")
                 print(f"{name} = {value:.4g}")
     return 0
 

@@ -137,3 +137,62 @@ def test_window_inside_run():
     assert startup.final_value(time, wave) == pytest.approx(3.0)
     with pytest.raises(DataError):
         startup.final_value(time, wave, window=20e-6, end=10e-6)
+
+
+def step_waves(dip_output=0, dip_at=110e-6):
+    """Steps at 100, 200 and 300 us on outputs of 100 nA; one output dips to 70 % for 2 us while
+    ready is high, all dip to 60 % after 200 us while ready is low for 5 us, and all rise to
+    120 % for 2 us after 300 us."""
+    time = [index * 0.1e-6 for index in range(4001)]
+    currents = [[], [], [], []]
+    rdy, vdd = [], []
+    for moment in time:
+        for output in range(4):
+            level = 100e-9
+            if output == dip_output and dip_at <= moment < dip_at + 2e-6:
+                level = 70e-9
+            if 200e-6 <= moment < 204e-6:
+                level = 60e-9
+            if 305e-6 <= moment < 307e-6:
+                level = 120e-9
+            currents[output].append(level)
+        supply = 2.2 if 100e-6 <= moment < 300e-6 else 3.3
+        vdd.append(supply)
+        rdy.append(0.0 if 200e-6 <= moment < 205e-6 else supply)
+    return time, currents, rdy, vdd
+
+
+@pytest.mark.parametrize("output", [0, 3])
+def test_step_known_answer_in_any_output(output):
+    results = startup.step_figures(*step_waves(dip_output=output), steps=[100e-6, 200e-6, 300e-6])
+    assert [round(result["ready_low_pct"], 3) for result in results] == [70.0, 100.0, 100.0]
+    assert results[2]["overshoot_pct"] == pytest.approx(20.0)
+    assert results[0]["overshoot_pct"] == pytest.approx(0.0)
+    assert [result["rdy_low_us"] for result in results] == pytest.approx([0.0, 5.0, 0.0], abs=0.15)
+
+
+def test_step_ready_low_at_segment_end_fails():
+    time, currents, rdy, vdd = step_waves()
+    rdy = [0.0 if moment >= 250e-6 and moment < 300e-6 else level for moment, level in zip(time, rdy)]
+    with pytest.raises(DataError):
+        startup.step_figures(time, currents, rdy, vdd, steps=[100e-6, 200e-6, 300e-6])
+
+
+@pytest.mark.parametrize("steps", [[], [200e-6, 100e-6], [100e-6, 100e-6]])
+def test_step_times_must_increase(steps):
+    with pytest.raises(DataError):
+        startup.step_figures(*step_waves(), steps=steps)
+
+
+def test_step_cli_names_figures_by_edge(tmp_path, capsys):
+    time, currents, rdy, vdd = step_waves()
+    lines = ["time i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) v(rdy) v(vdd)"]
+    for index, moment in enumerate(time):
+        values = [moment] + [wave[index] for wave in currents] + [rdy[index], vdd[index]]
+        lines.append(" ".join(f"{value:.9e}" for value in values))
+    (tmp_path / "step_10us.txt").write_text("\n".join(lines) + "\n")
+    assert startup.main([str(tmp_path), "step", "--steps", "100e-6,200e-6,300e-6"]) == 0
+    out = capsys.readouterr().out
+    assert "ready_low_10us_pct = 70" in out and ("rdy_low_10us_us = 5" in out or "rdy_low_10us_us = 4.9" in out)
+    assert startup.main([str(tmp_path), "step"]) == 2
+    assert startup.main([str(tmp_path), "step", "--steps", "100e-6,fast"]) == 2
