@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed before design, and the findings R1 to R8 changed it. The first circuits
 then changed the architecture in four places (the degenerated core, the M4-family copies, the
-start-up kick and start device, and the steered trim array), and those changes went through the same kind of
-review (A1 to A6). Cases C1 and C2 came from a second reading of the plan and were simulated on
-the first-cut circuit. Each line names the failing case, its severity, what was done and the
-test or run that covers it. Rows are the specification's rows in ``signoff/pietrim.limits.toml``
-and the project's own rows in ``signoff/pietrim.toml``.
+start-up kick and start device, and the steered trim array), and those changes went through the
+same kind of review (A1 to A8). Cases C1 and C2 came from a second reading of the plan and were
+simulated on the first-cut circuit. The review of the first cut found R9 to R13. Closing them
+changed the architecture again (B1 to B6), and a reviewer who had no part in those changes
+worked cases through them on the schematics and the extracted cells (V1 to V3). Each line names
+the failing case, its severity, what was done and the test or run that covers it. Rows are the
+specification's rows in ``signoff/pietrim.limits.toml`` and the project's own rows in
+``signoff/pietrim.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +29,8 @@ and the project's own rows in ``signoff/pietrim.toml``.
        zero current and the kill device (two copies of M5) pulls it low once the core runs, so
        the clamp is reverse biased in operation.
      - Rows loop_one, loop_gap (the clamp is a DC part of the loop), zero_settle at slow_cold,
-       the clamp current printed by the headroom bench. The planted clamp fault is not built
-       yet (pending).
+       the clamp current printed by the headroom bench, project row st_low at fast_hot, and
+       the planted start-path fault (the kill device one copy of M5), which st_low catches.
    * - R2
      - Copies of I1 and I5 agree during start-up, so a flag built on them is ready at once.
      - High
@@ -78,8 +81,9 @@ and the project's own rows in ``signoff/pietrim.toml``.
      - Without degeneration G is 2 (gm/I of M1)/(gm/I of M2), 0.30 to 0.42 here, and the gap
        falls to 27.5 mV at fast_hot 70 C.
      - High
-     - A kit rhigh of 250 um (about 0.74 MOhm) under M4. Its spread moves I4 by -13 % (ss, wcs)
-       and +19 % (ff, bcs), which the trim range covers.
+     - A kit rhigh of 215 um (about 0.64 MOhm) under M4. Its spread moves I4 by -13 % (ss, wcs)
+       and +19 % (ff, bcs); R9 later showed that the crossed corners fall outside the trim
+       range, and B1 replaced it.
      - Rows loop_gap, loop_slope, trim_range.
    * - A2
      - The trim feed and the flag sinks share the degeneration node tail, so a flag sink that
@@ -144,4 +148,111 @@ and the project's own rows in ``signoff/pietrim.toml``.
      - Low
      - The resistor under M4 was set with every tail load present (215 um for 0.3 % at tt).
      - Row function_typ, and iout_trim and trim_range at every corner.
-
+   * - R9
+     - Trim bench at 27 C, 3.3 V: a nominal ff die with wcs passives reads 77.2 nA untrimmed
+       and an ss die with bcs passives 137.1 nA, against the 78.9 to 140 nA the array covers.
+     - High
+     - R4 is rppd (sheet -10 to +10 %) instead of rhigh (-25 to +25 %), and M4 runs in weak
+       inversion (W/L 4) to keep the drift near +-10 % (B1). The crossed corners now read 89 and
+       119 nA untrimmed.
+     - Rows trim_range, iout_trim and trim_lsb at the five corners over 30 samples; the
+       crossings study (``doc/crossings.md``).
+   * - R10
+     - Settled margins over 58 samples at tt: core comparison 3.7 sigma, reference comparison
+       3.6 sigma, about 3 sigma at slow_cold.
+     - High
+     - Area first: M4 400 um2 (its mismatch alone was 2.1 % of the core margin), M2 and M3
+       128 um2, the pq copy 346 um2, the sinks 507 and 900 um2, fourteen tref units. Margins
+       about 22 and 13 %, each over seven sigma (B2).
+     - Project rows flag_core_sigma and flag_ref_sigma (sigma/mean at most 0.2) and
+       flag_core_low and flag_ref_low (every sample), match bench, 50 samples, five corners.
+   * - R11
+     - tt, after start-up: 3.3 to 2.2 V in 10 us dips the outputs to 85 % with rdy high, and
+       2.2 to 3.6 V in 1 us overshoots by 68 to 89 % as the kick fires the start path.
+     - High
+     - The dip came from displacement current: array drains and the feed drain moved with the
+       supply. The array is steered onto cascodes held by py, the feed has a cascode, and tref
+       and py run between vdd lines (B3, B4); the kick reaches st only while loop_out is low
+       (B5). Extracted: 10 us steps at least 95 %, overshoot 3 %; 1 us steps 77.5 % at best
+       after three attempts (``doc/failures.md``), listed in ``signoff/pending``.
+     - Project rows step_ready_low (10 us edges) and step_fast_ready_low (1 us edges), step
+       bench at tt and slow_cold; the overshoot and the time rdy is low are printed.
+   * - R12
+     - A curve on the unit-slope line at its first sample and crossing once more counts 1.
+     - Medium
+     - An end sample within 1 uV of the line is an equilibrium and counts, with its stability
+       from the curve beside it.
+     - pytest cases with the line met at the first sample, the last, and both.
+   * - R13
+     - A repeated die gets two codes, an output equal to the input overwrites it, a missing
+       output folder ends in a traceback.
+     - Medium
+     - Each is an error with a non-zero exit and nothing written; a CSV with a byte-order mark
+       is read.
+     - pytest cases for each, including another spelling of the same path.
+   * - R14
+     - Noted at the same review: rdy read as high only above 1 V, trim pins driven at the final
+       supply from t = 0, 0.1 us print steps.
+     - Low
+     - rdy is high above half the supply at that moment; the benches drive the pins from a
+       register on vdd; the transient decks keep 0.1 us (larger steps stall ngspice on these
+       circuits) and the trim sweep is shorter.
+     - pytest on the reader; the trim, ramp and zero benches.
+   * - B1
+     - rppd alone leaves the core about -0.45 %/K: drift -16.6 % at 70 C.
+     - High
+     - M4 at W/L 4 (weak inversion), with every M4-family device at L = 10 um; R4 0.91 MOhm of
+       rppd in 90 drawn segments.
+     - Rows drift (and the stretch row, missed by 0.02 %), loop rows.
+   * - B2
+     - Larger flag and core devices load loop_in and pq, which slows start-up.
+     - Medium
+     - Accepted: ramp settling 34 to 64 us and release 17 to 33 us, against 100 us; the
+       stretch goals stay open.
+     - Rows ramp_settle, zero_settle and their stretch rows.
+   * - B3
+     - With PMOS steering switches and cascodes, a unit could leave saturation at 2.2 V.
+     - Medium
+     - The cascodes sit on py, two diode drops under vdd, which leaves the units about 0.55 V;
+       the least margin is 167 mV (MF at ff_wcs 70 C, 2.2 V).
+     - Row headroom; the crossings study.
+   * - B4
+     - A cascode bias of its own (4 nA) slowed the ramp to 61 us at slow_cold.
+     - Medium
+     - The array cascodes use py and the feed cascode's vbf comes from a copy of M2 on pq.
+     - Rows ramp_settle, ramp_ready.
+   * - B5
+     - A kick that only reaches st while the core is off must still start the core from a
+       10 us ramp.
+     - Medium
+     - The switch conducts while loop_out is low; a reset device holds the kick node at ground
+       while the core runs.
+     - Rows ramp_settle, ramp_ready, ramp_rdy_early; step overshoot printed.
+   * - B6
+     - The extracted core simulated four to seven times slower than its schematic, which would
+       have put CI near two hours: Magic leaves each rppd segment's body as a floating net.
+     - Medium
+     - The macro's configuration simulates a lighter form of each extraction (``pietrim.lump``):
+       bodies folded onto their segments' terminals, supply dummies dropped, parallel units
+       merged with m; signoff holds it to the layout and to Magic's capacitance.
+     - The bench run times printed by CI; pytest on the reducer.
+   * - V1
+     - Supply steps with 1 us edges drop rdy for 1 to 10 us (longest at ff_wcs) while the
+       outputs stay above 91 % on the schematic.
+     - Medium
+     - No fix: rdy falling while the supply slews is on the safe side, and 10 us edges do not
+       drop it. The step bench prints the time rdy is low after each step.
+     - Step bench figures rdy_low_10us_us and rdy_low_1us_us.
+   * - V2
+     - A die whose flag never asserts prints a margin of about zero, not a negative one, so one
+       such die among 50 still passes sigma/mean at most 0.2.
+     - Medium
+     - Rows on every sample's margin (at least 2 %) beside the sigma rows.
+     - Project rows flag_core_low and flag_ref_low.
+   * - V3
+     - The ramp and headroom decks stopped with 'timestep too small' at ff with both passive
+       corners, 0 C, 3.6 V on the first extracted cells.
+     - Low
+     - The floating resistor bodies of B6 were the cause; with the lighter extraction both
+       run (ramp settling 48 us at ff_wcs, 42 us at fast_hot, 0 C, 3.6 V).
+     - ``doc/crossings.md`` (headroom and zero at those cases); a ramp run at both.

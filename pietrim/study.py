@@ -27,6 +27,7 @@ COLUMNS = (("loop_one", "crossings"), ("loop_slope", "slope"), ("loop_gap", "gap
            ("zero_settle", "settle us"), ("zero_ready", "ready us"), ("zero_ready_low", "ready low %"),
            ("function_typ", "untrimmed %"), ("headroom", "headroom mV"), ("clamp_leak", "clamp nA"))
 VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)\b", re.M)
+SCHEMATIC = re.compile(r"^Not a sign-off\. (Schematic of [^;]+|Configured netlists);", re.M)
 
 
 def cases():
@@ -43,41 +44,50 @@ def command(corner, temperature, supply, out):
 
 
 def read_values(path):
-    """Worst value of each row from signoff's values.csv, by row name, and the netlists it ran on."""
+    """Worst value of each row from signoff's values.csv, by row name."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise DataError(f"{path}: can't read ({error.strerror})") from error
-    values, netlists = {}, set()
+    values = {}
     for row in rows:
         try:
             values[row["row"]] = float(row["value"])
-            netlists.add(row["netlist"])
         except (KeyError, TypeError, ValueError) as error:
             raise DataError(f"{path}: garbled line {row!r}") from error
     if not values:
         raise DataError(f"{path}: no rows")
-    return values, netlists
+    return values
 
 
 def read_verdicts(text):
+    """{row: verdict} and signoff's note of the cells that stayed schematic."""
     verdicts = dict(VERDICT.findall(text))
     if not verdicts:
         raise DataError("signoff printed no row verdicts")
-    return verdicts
+    views = SCHEMATIC.search(text)
+    if not views:
+        raise DataError("signoff did not say which cells stayed schematic")
+    return verdicts, views.group(1)
 
 
-def run_case(case, root):
+def run_case(case, root, reuse=False):
     corner, temperature, supply = case
     out = root / case_name(*case)
-    done = subprocess.run(command(corner, temperature, supply, out), capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "study.log").write_text(log)
-    verdicts = read_verdicts(log)
-    values, netlists = read_values(out / "spec" / "values.csv")
-    return case, verdicts, values, netlists
+    if reuse:
+        try:
+            log = (out / "study.log").read_text()
+        except OSError as error:
+            raise DataError(f"{out}: no earlier run ({error.strerror})") from error
+    else:
+        done = subprocess.run(command(corner, temperature, supply, out), capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "study.log").write_text(log)
+    verdicts, views = read_verdicts(log)
+    values = read_values(out / "spec" / "values.csv")
+    return case, verdicts, values, views
 
 
 def status(verdicts):
@@ -87,19 +97,20 @@ def status(verdicts):
 
 
 def table(results):
-    lines = ["| case | process | passives | " + " | ".join(label for _, label in COLUMNS) + " | netlist | rows |",
-             "|" + "---|" * (len(COLUMNS) + 5)]
-    for (corner, temperature, supply), verdicts, values, netlists in results:
+    lines = ["| case | process | passives | " + " | ".join(label for _, label in COLUMNS) + " | rows |",
+             "|" + "---|" * (len(COLUMNS) + 4)]
+    for (corner, temperature, supply), verdicts, values, _ in results:
         process, passives = CORNERS[corner]
         cells = [f"{values[row]:.4g}" if row in values else "none" for row, _ in COLUMNS]
         lines.append(f"| {case_name(corner, temperature, supply)} | {process} | {passives} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(netlists))} | {status(verdicts)} |")
+                     + f" | {status(verdicts)} |")
     return "\n".join(lines)
 
 
 def report(results):
     example = " ".join(command("slow_cold", 0, 2.2, "build/crossings/slow_cold_0C_2.2V"))
     missed = [case_name(*case) for case, verdicts, _, _ in results if status(verdicts) != "met"]
+    views = sorted({view for _, _, _, view in results})
     summary = ("Every judged row is met in every case." if not missed
                else f"Cases with a missed row: {', '.join(missed)}.")
     return f"""# Crossings study
@@ -111,8 +122,8 @@ low-ohmic passives. This study runs the shortest bench of each block (the broken
 release from zero current at codes -16, 0 and +15, the macro at the centre code, and the headroom
 listing) at every crossing that the specification's ranges allow: ss and ff transistors, each with
 bcs and with wcs passives, at 2.2 and 3.6 V, at 0 and 70 C, on the netlists that the sign-off
-simulates (the drawn core and trim array extracted, the rest schematic with estimated wire
-loads; the netlist column says which). Rows that the sign-off holds over mismatch (the loop and zero rows) run on its first two
+simulates: the drawn core and trim array from their extraction, the rest schematic with
+estimated wire loads (signoff's note on every case: {'; '.join(views)}). Rows that the sign-off holds over mismatch (the loop and zero rows) run on its first two
 fixed-seed samples, the others without mismatch. Each case is one `signoff sim` run in its own
 folder, for example:
 
@@ -131,11 +142,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings", help="folder for the runs")
     parser.add_argument("--report", default="doc/crossings.md")
     parser.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
+    parser.add_argument("--reuse", action="store_true", help="write the report from the runs already in --out")
     args = parser.parse_args(argv)
     root = Path(args.out)
     try:
         with ThreadPoolExecutor(args.jobs) as pool:
-            results = list(pool.map(lambda case: run_case(case, root), cases()))
+            results = list(pool.map(lambda case: run_case(case, root, args.reuse), cases()))
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

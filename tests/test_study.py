@@ -12,7 +12,7 @@ def test_every_crossing_once():
 def test_values_by_row(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nloop_gap,ss_bcs,41.5,mV,schematic\nheadroom,ss_bcs,-12,mV,schematic\n")
-    assert study.read_values(path) == ({"loop_gap": 41.5, "headroom": -12.0}, {"schematic"})
+    assert study.read_values(path) == {"loop_gap": 41.5, "headroom": -12.0}
 
 
 def test_garbled_values_fail(tmp_path):
@@ -31,8 +31,10 @@ def test_verdicts_and_status():
     log = ("row loop_gap, met on the schematic: 41 mV\n"
            "row zero_settle, missed on the schematic: 120 us\n"
            "row function_typ, missed on the schematic: 25 %\n"
-           "row zero_settle_stretch, missed on the schematic: 120 us\n")
-    verdicts = study.read_verdicts(log)
+           "row zero_settle_stretch, missed on the schematic: 120 us\n"
+           "Not a sign-off. Schematic of pietrim_dist, pietrim_flag; runs in build/x\n")
+    verdicts, views = study.read_verdicts(log)
+    assert views == "Schematic of pietrim_dist, pietrim_flag"
     assert verdicts["zero_settle"] == "missed" and verdicts["loop_gap"] == "met"
     # the untrimmed figure and stretch goals are not judged here
     assert study.status(verdicts) == "missed: zero_settle"
@@ -43,3 +45,5 @@ def test_verdicts_and_status():
 def test_no_verdict_fails():
     with pytest.raises(DataError):
         study.read_verdicts("SIGNOFF ERROR: something\n")
+    with pytest.raises(DataError):
+        study.read_verdicts("row loop_gap, met on the schematic: 41 mV\n")
