@@ -10,3 +10,7 @@ xload3 load3 load3 0 0 sg13_hv_nmos w=2u l=10u
 
 * ready flag into a digital input
 crdy rdy 0 20f
+
+* the supply's decoupling where the macro sits; without it the 10 Ohm source alone leaves vdd so
+* stiff that a release from zero current can stall ngspice ('timestep too small')
+cvdd vdd 0 10p

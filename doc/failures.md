@@ -140,6 +140,13 @@ the netlist that ran and chooses devices by their connections: a series stack is
 member with the most vds, and the kill device, switches and clamp are named by gate and channel
 nets.
 
+**Release stalled on one sample after extraction.** In the first CI run on the extracted cells,
+the release from zero current at slow_cold, sample 3, code -16, stopped at 3.9 us with
+'timestep too small' on node vdd. The benches fed vdd through 10 Ohm with no capacitance of its
+own, which left it the stiffest node of the circuit. The consumers' load file now gives the
+supply 10 pF of decoupling, as the microcontroller's supply has, and the run completes; the
+ramp and zero rows then passed on every sample at their three corners.
+
 **Crossings study refused one sample.** `signoff sim --samples 1` is refused (0, or 2 or more),
 and `--samples 0` leaves out the loop and zero rows, which carry samples. The study runs two
 fixed-seed samples.
