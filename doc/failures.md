@@ -147,6 +147,13 @@ own, which left it the stiffest node of the circuit. The consumers' load file no
 supply 10 pF of decoupling, as the microcontroller's supply has, and the run completes; the
 ramp and zero rows then passed on every sample at their three corners.
 
+**Drift deck stalled at fast_hot after the decoupling.** The next CI run (with the 10 pF)
+stopped the drift bench's 0 C deck at fast_hot at 3.6 us into the supply ramp, 'timestep too
+small' on node iout0; every other run passed. Neither reltol=1e-4 (already in the header) nor
+gear alone carried it; an absolute current tolerance of 0.1 pA (abstol=1e-13) in the decks of
+the command benches did, with the same currents at 27 C to five digits and the same run time
+(a stand-alone run of the trim sweep and the 27 C deck, fast_hot).
+
 **Crossings study refused one sample.** `signoff sim --samples 1` is refused (0, or 2 or more),
 and `--samples 0` leaves out the loop and zero rows, which carry samples. The study runs two
 fixed-seed samples.
