@@ -173,8 +173,8 @@ specification's rows in ``signoff/pietrim.limits.toml`` and the project's own ro
      - The dip came from displacement current: array drains and the feed drain moved with the
        supply. The array is steered onto cascodes held by py, the feed has a cascode, and tref
        and py run between vdd lines (B3, B4); the kick reaches st only while loop_out is low
-       (B5). Extracted: 10 us steps at least 95 %, overshoot 3 %; 1 us steps 77.5 % at best
-       after three attempts (``doc/failures.md``), listed in ``signoff/pending``.
+       (B5). Extracted: 10 us steps at least 95 %, overshoot 3 %; 1 us steps 78.3 % at best
+       (CI run at baf7126) after three attempts (``doc/failures.md``), listed in ``signoff/pending``.
      - Project rows step_ready_low (10 us edges) and step_fast_ready_low (1 us edges), step
        bench at tt and slow_cold; the overshoot and the time rdy is low are printed.
    * - R12
@@ -203,12 +203,12 @@ specification's rows in ``signoff/pietrim.limits.toml`` and the project's own ro
      - High
      - M4 at W/L 4 (weak inversion), with every M4-family device at L = 10 um; R4 0.91 MOhm of
        rppd in 90 drawn segments.
-     - Rows drift (and the stretch row, missed by 0.02 %), loop rows.
+     - Rows drift (and the stretch row, -9.97 % at ff_wcs in the CI run at baf7126), loop rows.
    * - B2
      - Larger flag and core devices load loop_in and pq, which slows start-up.
      - Medium
-     - Accepted: ramp settling 34 to 64 us and release 17 to 33 us, against 100 us; the
-       stretch goals stay open.
+     - Accepted: ramp settling 42 to 66 us and release 24 to 39 us (CI run at baf7126),
+       against 100 us; the stretch goals stay open.
      - Rows ramp_settle, zero_settle and their stretch rows.
    * - B3
      - With PMOS steering switches and cascodes, a unit could leave saturation at 2.2 V.

@@ -187,7 +187,8 @@ the 1 um end ties by 0.6 um against 0.62 um. Both were extended.
 
 The row on 1 us supply steps (lowest output while ready is high, at least 80 % of the lower
 final) is met on the schematic (92 %) and missed on the extracted cells, best 77.5 % at
-slow_cold on the step from 3.6 to 2.2 V. The 10 us steps read 95 % or more everywhere.
+slow_cold on the step from 3.6 to 2.2 V in the runs of the attempts, 78.3 % in the CI run at
+baf7126. The 10 us steps read 95 % or more everywhere.
 
 1. Steered array drains on cascodes held by py, a cascode on the feed, tref's and py's routes
    between vdd lines (schematic 92 %, extracted 73 %).
