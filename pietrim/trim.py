@@ -19,8 +19,11 @@ CODES = tuple(range(CODE_MIN, CODE_MAX + 1))
 TARGET_A = 100e-9
 VALID_RANGE_A = (30e-9, 300e-9)
 MAX_STEPS = 2
+PASS_PCT = 4.0
 
 UNITS = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9, "pA": 1e-12}
+# The statuses pick writes, and the code each one goes with (any code for ok)
+PICK_STATUS_CODE = {"ok": None, "below_range": CODE_MIN, "above_range": CODE_MAX}
 
 
 def units_on(code):
@@ -73,13 +76,11 @@ def pick(untrimmed):
     return code, "ok"
 
 
-def procedure(untrimmed, measure):
-    """Pick a code, measure there, and step by one towards the target at most twice.
+def step(code, current, measure):
+    """Step by one code towards the target at most MAX_STEPS times, only while a step brings the current closer.
 
-    measure(code) returns the output current in amperes at that code.
+    current is the output current at code; measure(code) returns it at another code, in amperes.
     """
-    code, status = pick(untrimmed)
-    current = check_current(measure(code))
     for _ in range(MAX_STEPS):
         neighbour = code + 1 if current < TARGET_A else code - 1
         if neighbour not in CODES:
@@ -88,7 +89,43 @@ def procedure(untrimmed, measure):
         if abs(trial - TARGET_A) >= abs(current - TARGET_A):
             break
         code, current = neighbour, trial
+    return code, current
+
+
+def procedure(untrimmed, measure):
+    """Pick a code, measure there, and step by one towards the target at most twice.
+
+    measure(code) returns the output current in amperes at that code.
+    """
+    code, status = pick(untrimmed)
+    code, current = step(code, check_current(measure(code)), measure)
     return code, current, status
+
+
+def predict(code, current):
+    """measure() for a die measured once: the current at another code scales with the units on."""
+    units = units_on(code)
+    return lambda other: current * units_on(other) / units
+
+
+def final_status(code, current, picked="ok"):
+    """pass within PASS_PCT of the target, edge included; out_of_range at an end of the codes or after a
+    pick limited to them; fail otherwise, for a die that does not follow the current its pick expected."""
+    # The margin keeps 104 nA computed as 104.0000000001 nA inside the window.
+    if abs(current / TARGET_A - 1) <= PASS_PCT / 100 + 1e-9:
+        return "pass"
+    if code in (CODE_MIN, CODE_MAX) or picked != "ok":
+        return "out_of_range"
+    return "fail"
+
+
+def check(code, measured, picked="ok"):
+    """Final code, expected current and status of a die measured once, at its first code.
+
+    The procedure's steps run on currents predicted from the measured one by the units on.
+    """
+    code, current = step(code, check_current(measured), predict(code, measured))
+    return code, current, final_status(code, current, picked)
 
 
 def code_curve(currents):
@@ -135,8 +172,15 @@ def cover_lsb(currents, target=TARGET_A):
     return min(code - CODE_MIN, CODE_MAX - code)
 
 
-def read_currents(path):
-    """Rows (die, amperes) of a CSV whose current column names its unit, e.g. current_nA."""
+CURRENT_COLUMN = "current_<unit>"
+
+
+def read_table(path, columns, parse):
+    """Rows (line, die, *values) of a CSV whose header is die and columns, each die once.
+
+    A column named CURRENT_COLUMN matches current_A, current_nA and so on; parse(fields, scale) turns
+    the fields after the die into values, scale being that unit in amperes.
+    """
     # utf-8-sig drops the byte-order mark that spreadsheet tools put before the header
     try:
         with open(path, newline="", encoding="utf-8-sig") as handle:
@@ -148,33 +192,83 @@ def read_currents(path):
     if not rows:
         raise DataError(f"{path}: empty file")
     header = [field.strip() for field in rows[0]]
-    if len(header) != 2 or header[0] != "die" or not header[1].startswith("current_"):
-        raise DataError(f"{path}: header must be 'die,current_<unit>', found {','.join(header)!r}")
-    unit = header[1][len("current_"):]
-    if unit not in UNITS:
-        raise DataError(f"{path}: unknown unit {unit!r}; use one of {', '.join(UNITS)}")
+    expected = ["die", *columns]
+    if len(header) != len(expected) or not all(
+            found == wanted or (wanted == CURRENT_COLUMN and found.startswith("current_"))
+            for found, wanted in zip(header, expected)):
+        raise DataError(f"{path}: header must be {','.join(expected)!r}, found {','.join(header)!r}")
+    scale = None
+    if CURRENT_COLUMN in columns:
+        unit = header[expected.index(CURRENT_COLUMN)][len("current_"):]
+        if unit not in UNITS:
+            raise DataError(f"{path}: unknown unit {unit!r}; use one of {', '.join(UNITS)}")
+        scale = UNITS[unit]
     result = []
     first_line = {}
     for number, row in enumerate(rows[1:], 2):
         if not row or all(not field.strip() for field in row):
             continue
-        if len(row) != 2:
-            raise DataError(f"{path}:{number}: expected die and current, found {row!r}")
-        die, text = row[0].strip(), row[1].strip()
+        if len(row) != len(expected):
+            raise DataError(f"{path}:{number}: expected {','.join(expected)}, found {row!r}")
+        die, *fields = [field.strip() for field in row]
         if die in first_line:
             raise DataError(f"{path}:{number}: die {die} is listed again (first on line {first_line[die]})")
         first_line[die] = number
         try:
-            value = float(text)
-        except ValueError as error:
-            raise DataError(f"{path}:{number}: current {text!r} is not a number") from error
-        try:
-            result.append((die, check_current(value * UNITS[unit])))
+            result.append((number, die, *parse(fields, scale)))
         except DataError as error:
             raise DataError(f"{path}:{number}: die {die}: {error}") from error
     if not result:
         raise DataError(f"{path}: no dies")
     return result
+
+
+def parse_current(text, scale):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise DataError(f"current {text!r} is not a number") from error
+    return check_current(value * scale)
+
+
+def parse_code(text):
+    """A code written as a whole number, -9 or -9.0."""
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise DataError(f"code {text!r} is not an integer") from error
+    if not math.isfinite(value) or value != int(value):
+        raise DataError(f"code {text!r} is not an integer")
+    check_code(int(value))
+    return int(value)
+
+
+def parse_status(text, code):
+    if text not in PICK_STATUS_CODE:
+        raise DataError(f"status {text!r} is not one that pick writes ({', '.join(PICK_STATUS_CODE)})")
+    if PICK_STATUS_CODE[text] is not None and code != PICK_STATUS_CODE[text]:
+        raise DataError(f"status {text} goes with code {PICK_STATUS_CODE[text]} only, found {code}")
+    return text
+
+
+def read_currents(path):
+    """Rows (die, amperes) of a CSV whose current column names its unit, e.g. current_nA."""
+    rows = read_table(path, [CURRENT_COLUMN], lambda fields, scale: [parse_current(fields[0], scale)])
+    return [(die, current) for _, die, current in rows]
+
+
+def read_codes(path):
+    """Rows (line, die, code, status) of the CSV that pick writes."""
+    def parse(fields, scale):
+        code = parse_code(fields[0])
+        return [code, parse_status(fields[1], code)]
+    return read_table(path, ["code", "status"], parse)
+
+
+def read_measured(path):
+    """Rows (line, die, code, amperes) of a CSV die,code,current_<unit>: each die measured at its first code."""
+    return read_table(path, ["code", CURRENT_COLUMN],
+                      lambda fields, scale: [parse_code(fields[0]), parse_current(fields[1], scale)])
 
 
 def same_file(first, second):
@@ -184,51 +278,106 @@ def same_file(first, second):
         return False
 
 
-def check_output(currents, codes):
-    """Refuse an output that is the input file, a folder, or in a folder that is not there."""
-    target = Path(codes)
+def check_output(output, inputs):
+    """Refuse an output that is an input file, a folder, or in a folder that is not there.
+
+    inputs maps each input path to what it holds, for the message.
+    """
+    target = Path(output)
     folder = target.parent
     if not folder.exists():
-        raise DataError(f"{codes}: folder {folder} does not exist")
+        raise DataError(f"{output}: folder {folder} does not exist")
     if not folder.is_dir():
-        raise DataError(f"{codes}: {folder} is not a folder")
+        raise DataError(f"{output}: {folder} is not a folder")
     if target.is_dir():
-        raise DataError(f"{codes}: is a folder")
-    if target.resolve() == Path(currents).resolve() or same_file(target, currents):
-        raise DataError(f"{codes}: is the input file {currents}, so it would overwrite the measured currents")
+        raise DataError(f"{output}: is a folder")
+    for path, holds in inputs.items():
+        if target.resolve() == Path(path).resolve() or same_file(target, path):
+            raise DataError(f"{output}: is the input file {path}, so it would overwrite the {holds}")
 
 
-def write_codes(codes, rows):
+def write_csv(output, header, rows):
     """Write through a new file beside the output and rename it, so a failed run leaves nothing."""
-    temporary = f"{codes}.{os.getpid()}.part"
+    temporary = f"{output}.{os.getpid()}.part"
     try:
         # O_EXCL never opens an existing file, the input included
         handle = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
     except OSError as error:
-        raise DataError(f"{codes}: can't write ({error.strerror})") from error
+        raise DataError(f"{output}: can't write ({error.strerror})") from error
     try:
         with os.fdopen(handle, "w", newline="") as stream:
             writer = csv.writer(stream)
-            writer.writerow(["die", "code", "status"])
+            writer.writerow(header)
             writer.writerows(rows)
-        os.replace(temporary, codes)
+        os.replace(temporary, output)
     except OSError as error:
         try:
             os.remove(temporary)
         except OSError:
             pass
-        raise DataError(f"{codes}: can't write ({error.strerror})") from error
+        raise DataError(f"{output}: can't write ({error.strerror})") from error
+
+
+def run_pick(untrimmed, codes):
+    dies = read_currents(untrimmed)
+    check_output(codes, {untrimmed: "untrimmed currents"})
+    write_csv(codes, ["die", "code", "status"], [(die, *pick(current)) for die, current in dies])
+
+
+def some(dies, shown=5):
+    more = f" and {len(dies) - shown} more" if len(dies) > shown else ""
+    return ", ".join(dies[:shown]) + more
+
+
+def run_check(codes, measured, final):
+    picked = {die: (number, code, status) for number, die, code, status in read_codes(codes)}
+    readings = read_measured(measured)
+    check_output(final, {codes: "picked codes", measured: "measured currents"})
+    current_of = {}
+    for number, die, code, current in readings:
+        if die not in picked:
+            raise DataError(f"{measured}:{number}: die {die} is not in {codes}")
+        if code != picked[die][1]:
+            raise DataError(f"{measured}:{number}: die {die} was measured at code {code}, "
+                            f"but {codes} gives it code {picked[die][1]}")
+        current_of[die] = current
+    missing = [die for die in picked if die not in current_of]
+    if missing:
+        dies, are = ("dies", "are") if len(missing) > 1 else ("die", "is")
+        raise DataError(f"{codes}: {dies} {some(missing)} {are} not in {measured}")
+    rows = []
+    for die, (_, code, status) in picked.items():
+        code, current, status = check(code, current_of[die], status)
+        rows.append((die, code, f"{current * 1e9:.4f}", status))
+    write_csv(final, ["die", "code", "current_nA", "status"], rows)
+
+
+COMMANDS = ("pick", "check")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pick the first trim code of each die from its untrimmed current")
-    parser.add_argument("currents", help="CSV with header die,current_<unit> (A, mA, uA, nA or pA)")
-    parser.add_argument("codes", help="CSV to write: die,code,status")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # The earlier form 'trim UNTRIMMED.csv CODES.csv' still runs pick
+    if len(argv) == 2 and argv[0] not in COMMANDS and not argv[0].startswith("-"):
+        argv = ["pick", *argv]
+    parser = argparse.ArgumentParser(prog="python3 -m pietrim.trim", description="Production trim of each die")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="{pick,check}")
+    picking = commands.add_parser("pick", help="pick the first code of each die from its untrimmed current",
+                                  description="Pick the first trim code of each die from its untrimmed current")
+    picking.add_argument("untrimmed", help="CSV with header die,current_<unit> (A, mA, uA, nA or pA), at the centre code")
+    picking.add_argument("codes", help="CSV to write: die,code,status")
+    checking = commands.add_parser("check", help="step each die from the current measured at its first code",
+                                   description="Step each die from the current measured at its first code "
+                                               "and give its final code and status")
+    checking.add_argument("codes", help="CSV that pick wrote: die,code,status")
+    checking.add_argument("measured", help="CSV with header die,code,current_<unit>, each die at its first code")
+    checking.add_argument("final", help="CSV to write: die,code,current_nA,status")
     args = parser.parse_args(argv)
     try:
-        dies = read_currents(args.currents)
-        check_output(args.currents, args.codes)
-        write_codes(args.codes, [(die, *pick(current)) for die, current in dies])
+        if args.command == "pick":
+            run_pick(args.untrimmed, args.codes)
+        else:
+            run_check(args.codes, args.measured, args.final)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
