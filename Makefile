@@ -8,10 +8,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LUMPED := $(DRAWN:%=build/extracted/%.lumped.spice)
 CONFIG := signoff/pietrim.toml
+MODEL_CORNERS := tt,slow_cold,fast_hot,ss_bcs,ff_wcs
+SIGNOFF_OUT ?= build/signoff
+RUN ?= run at $(shell git rev-parse --short HEAD)
 
 PYTHON ?= python3
 
-.PHONY: all netlists layout extracted layout-png run crossings test pytest signoff clean
+.PHONY: all netlists layout extracted layout-png run crossings model model-sweeps datasheet test pytest signoff clean
 
 all: netlists layout extracted
 
@@ -58,6 +61,23 @@ run: netlists
 # CI; writes doc/crossings.md
 crossings: netlists
 	$(PYTHON) -m pietrim.study
+
+# the Verilog-A model alone; the model bench compiles its own copy in each run folder
+model: build/model/pietrim.osdi
+
+build/model/pietrim.osdi: model/pietrim.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the fitted model over temperature, supply and code at every corner, outside CI; the fits come
+# from the model bench at each corner, and doc/model_sweeps.md records the figures, misses included
+model-sweeps: netlists layout extracted
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 --out build/model/fit
+	$(PYTHON) -m pietrim.model_sweep build/model/fit build/model/sweeps doc/model_sweeps.md --label "the model bench's fits, $(RUN)"
+
+# the datasheet's plots and electrical table, from a sign-off run and the model sweeps
+datasheet:
+	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) -m pietrim.datasheet --signoff $(SIGNOFF_OUT) --sweeps build/model/sweeps --run "$(RUN)" --doc doc
 
 test: pytest signoff
 
