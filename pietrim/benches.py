@@ -69,9 +69,9 @@ def deck(title, codes_at, stop, measures, vdd=None, temperature=None, macro=None
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, text, temperature=None):
-    """Run one deck in $SIGNOFF_DIR; the log, checked for errors and, where one is set, its analysis temperature."""
-    folder = Path(environment("SIGNOFF_DIR"))
+def simulate(name, text, temperature=None, folder=None):
+    """Run one deck in $SIGNOFF_DIR (or `folder`); the log, checked for errors and, where one is set, its analysis temperature."""
+    folder = Path(folder or environment("SIGNOFF_DIR"))
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)

@@ -1,19 +1,14 @@
-"""Sweeps of the Verilog-A model too long for CI: the trimmed output over temperature and supply at each
-corner, and the code transfer at each temperature, with the model fitted by the model bench at that corner.
-
-Writes one CSV a corner (part,temp_c,vdd_v,code,iout_na) and a record of the figures against the
-specification's limits, failures included.
-"""
+"""The fitted Verilog-A model over temperature, supply and code at every corner, outside CI."""
 
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from . import trim
+from .benches import simulate
 from .errors import DataError
 from .model import PARAMETERS, SOURCE, compile_model
 
@@ -60,6 +55,23 @@ def read_params(path):
     return int(code), found
 
 
+def read_corner_check(path):
+    """The model bench's comparison at the corner's own temperature and supply, or None at 27 C, 3.3 V."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DataError(f"{path}: can't read ({error.strerror})") from error
+    found = re.findall(r"^\* at (\S+) C, (\S+) V: model \S+ nA, transistors \S+ nA, (\S+) %$", text, re.M)
+    if len(found) > 1:
+        raise DataError(f"{path}: more than one comparison at the corner")
+    if not found:
+        return None
+    try:
+        return tuple(float(value) for value in found[0])
+    except ValueError as error:
+        raise DataError(f"{path}: can't read the comparison {found[0]}") from error
+
+
 def level_lines(code):
     return [f"alter vlevel{bit} dc={level}" for bit, level in enumerate(trim.pins(code))]
 
@@ -81,20 +93,6 @@ def sweep_deck(osdi, parameters, code, temperature):
         lines += [*level_lines(each), "op", "let current = i(vmeter0)", f"echo transfer {each} $&current"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run_deck(folder, name, text, temperature):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|error:", log, re.M):
-        raise DataError(f"ngspice failed on {name}; see {path.with_suffix('.log')}")
-    seen = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
-    if seen != {float(temperature)}:
-        raise DataError(f"{name} ran at {sorted(seen)} C, not {temperature} C")
-    return log
 
 
 def parse_sweep(log, name):
@@ -144,16 +142,20 @@ def record(results, label):
              "3.3 V at each temperature. The transistors hold the output within 4 % only at 27 C and 3.3 V, where "
              "it is trimmed; the whole grid is shown to give the spread a system sees. Drift is against 27 C at the "
              "same supply, line regulation against 3.3 V at the same temperature.", "",
-             "| corner | code | at 27 C, 3.3 V | over the grid | drift, 0 to 70 C | line, worst | LSB, worst |",
-             "|---|---|---|---|---|---|---|"]
+             "The last column is the model bench's own check of the fit away from its fit points: model against "
+             "transistors at the production code and the corner's temperature and supply.", "",
+             "| corner | code | at 27 C, 3.3 V | over the grid | drift, 0 to 70 C | line, worst | LSB, worst | model against transistors |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner, found in results.items():
+        check = found.get("corner_check")
+        against = "fit point" if check is None else f"{check[2]:+.2f} % at {check[0]:g} C, {check[1]:g} V"
         lines.append(
             f"| {corner} | {found['code']} | {found['at_nominal_pct']:+.2f} % ({verdict(abs(found['at_nominal_pct']) <= TRIMMED_PCT)} 4 %) "
             f"| {found['trimmed_low_pct']:+.2f} to {found['trimmed_high_pct']:+.2f} % "
             f"| {found['drift_low_pct']:+.2f} to {found['drift_high_pct']:+.2f} % "
             f"({verdict(max(abs(found['drift_low_pct']), abs(found['drift_high_pct'])) <= DRIFT_PCT)} 20 %) "
             f"| {found['line_pct_v']:.2f} %/V ({verdict(found['line_pct_v'] <= LINE_PCT_V)} 5 %/V) "
-            f"| {found['lsb_pct']:.3f} % ({verdict(found['lsb_pct'] <= LSB_PCT)} 3 %) |")
+            f"| {found['lsb_pct']:.3f} % ({verdict(found['lsb_pct'] <= LSB_PCT)} 3 %) | {against} |")
     return "\n".join(lines) + "\n"
 
 
@@ -175,12 +177,14 @@ def main(argv=None):
         osdi = compile_model(folder)
         results = {}
         for corner in corners():
-            code, parameters = read_params(Path(args.fit) / "spec" / "model" / corner / "model.params")
+            runs = Path(args.fit) / "spec" / "model" / corner
+            code, parameters = read_params(runs / "model.params")
+            corner_check = read_corner_check(runs / "command.log")
             grid, transfer, rows = {}, {}, []
             for temperature in TEMPERATURES:
                 name = f"{corner}_{temperature}C"
                 supply_sweep, code_sweep = parse_sweep(
-                    run_deck(folder, name, sweep_deck(osdi.resolve(), parameters, code, temperature), temperature), name)
+                    simulate(name, sweep_deck(osdi.resolve(), parameters, code, temperature), temperature, folder), name)
                 for supply, value in supply_sweep.items():
                     grid[(temperature, supply)] = value
                     rows.append(f"grid,{temperature},{supply:.1f},{code},{value * 1e9:.5f}")
@@ -189,6 +193,7 @@ def main(argv=None):
             (folder / f"{corner}.csv").write_text("part,temp_c,vdd_v,code,iout_na\n" + "\n".join(rows) + "\n")
             results[corner] = figures(code, grid, transfer)
             print(f"{corner}: code {code}, " + ", ".join(f"{key} {value:.3f}" for key, value in results[corner].items() if key != "code"))
+            results[corner]["corner_check"] = corner_check
         Path(args.record).write_text(record(results, args.label))
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)

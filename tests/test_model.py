@@ -164,7 +164,7 @@ def test_compiled_model_follows_its_equations(tmp_path):
     osdi = model.compile_model(tmp_path)
     for temperature in (0, 70):
         name = f"check_{temperature}"
-        log = model_sweep.run_deck(tmp_path, name, model_sweep.sweep_deck(osdi, parameters, 5, temperature), temperature)
+        log = model_sweep.simulate(name, model_sweep.sweep_deck(osdi, parameters, 5, temperature), temperature, tmp_path)
         grid, transfer = model_sweep.parse_sweep(log, name)
         for supply in (2.2, 3.6):
             expected = model.untrimmed(parameters, temperature, supply) * model.units(parameters, 5) / 56
@@ -222,3 +222,15 @@ def test_sweep_parse_refuses_a_short_sweep():
     log += "\n" + "\n".join(f"transfer {c} 1e-7" for c in trim.CODES)
     with pytest.raises(DataError, match="supply sweep"):
         model_sweep.parse_sweep(log, "short")
+
+
+def test_corner_check_read_back(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("* code -3 (ok): model 100.464 nA, transistors 100.468 nA at 27 C, 3.3 V\n"
+                    "err_pct = -0.0040\n* at 70 C, 3.6 V: model 90.692 nA, transistors 90.845 nA, -0.168 %\n")
+    assert model_sweep.read_corner_check(path) == (70.0, 3.6, -0.168)
+    path.write_text("err_pct = -0.0040\n")
+    assert model_sweep.read_corner_check(path) is None
+    path.write_text("* at 70 C, 3.6 V: model 1 nA, transistors 1 nA, -0.1 %\n" * 2)
+    with pytest.raises(DataError):
+        model_sweep.read_corner_check(path)

@@ -25,7 +25,8 @@ counted at every corner, temperature end and mismatch sample.
 The leaf cells are xschem schematics in `xschem/`; `spice/pietrim.spice` holds `pietrim_open`
 (loop pins separate, for the sweep) and `pietrim` (loop joined), with the estimated loads of the
 routes between blocks. The core and the trim array are drawn (`layout/`), and every row is
-simulated on their extracted layouts.
+simulated on their extracted layouts. `model/pietrim.va` is the macro's behavioural model for
+system simulation, and `doc/datasheet.md` its datasheet.
 
 ## How it works
 
@@ -167,9 +168,12 @@ with its reason, and are still run and printed.
 | `make test` | pytest on the product code, then `signoff run` on the two drawn cells and on the macro |
 | `make crossings` | the crossings study outside CI, which writes `doc/crossings.md` |
 | `make layout-png` | the layout pictures in `doc/` |
+| `make model` | the Verilog-A model compiled by OpenVAF, into `build/model/` |
+| `make model-sweeps` | the model bench at every corner, then the fitted model over 0 to 70 C, 2.2 to 3.6 V and every code; writes `build/model/sweeps/` and `doc/model_sweeps.md`, outside CI |
+| `make datasheet` | the datasheet's plots and electrical table from the sign-off run in `build/signoff` (or `SIGNOFF_OUT=...`) and the model sweeps, named by `RUN=...` |
 
-CI (`.ci/run`) installs pytest, the klayout module and make, builds from source and runs
-`make test`, then prints each bench's summed run time.
+CI (`.ci/run`) installs pytest, the klayout module, matplotlib and make, builds from source and
+runs `make test`, then prints each bench's summed run time.
 
 ## Product code
 
@@ -178,13 +182,19 @@ The Python package `pietrim` holds what the benches and production need:
 - `crossings` counts the crossings of a broken-loop sweep with the unit-slope line, a point on
   the line at either end of the sweep included, takes the operating crossing as the highest
   stable one, fits its slope over ±10 mV and finds the gap.
-- `trim` is the production trim procedure. It reads one untrimmed current at the centre code,
-  picks s = round-half-up(56 · 100 nA / I - 56) limited to -16..15 with a range status, measures
-  at s and steps by one at most twice towards 100 nA. Its command line reads a CSV whose header
-  names the unit (`die,current_nA`), with or without a byte-order mark, and writes
-  `die,code,status`: `python3 -m pietrim.trim dies.csv codes.csv`. A current that is not finite,
-  not positive or outside 30 to 300 nA, a die listed twice, or an output that is the input, a
-  folder or in a folder that is not there is an error, and nothing is written.
+- `trim` is the production trim procedure. `python3 -m pietrim.trim pick untrimmed.csv codes.csv`
+  reads each die's untrimmed current at the centre code (`die,current_nA`; the header names the
+  unit, A to pA, with or without a byte-order mark), picks s = round-half-up(56 · 100 nA / I - 56)
+  limited to -16..15, and writes `die,code,status` with status ok, below_range or above_range.
+  `python3 -m pietrim.trim check codes.csv measured.csv final.csv` reads the current measured on
+  each die at its picked code (`die,code,current_nA`), predicts the neighbouring codes' currents
+  from the units on, steps by one towards 100 nA at most twice while a step comes closer, and
+  writes `die,code,current_nA,status`: pass within 4 % (the edge included), out_of_range at -16
+  or 15 or after a limited pick, fail otherwise. A current that is not finite, not positive or
+  outside 30 to 300 nA, a die listed twice or in only one of the two files, a code outside
+  -16..15 or other than the picked one, a status that pick does not write, or an output that is
+  an input, a folder or in a folder that is not there stops either command, and nothing is
+  written. The old form `python3 -m pietrim.trim dies.csv codes.csv` still runs pick.
 - `headroom` reads ngspice's device listing and the netlist that ran, and returns the least
   VDS - VDSsat, choosing devices by their connections so that it works on extracted cells.
 - `startup` reads the start-up and supply-step transients: settle_us, ready_us, ready_min_pct,
@@ -192,10 +202,17 @@ The Python package `pietrim` holds what the benches and production need:
   half the supply at that moment.
 - `rules` measures two kit rules on a GDS with KLayout: LU.b (N+ active outside a well within
   20 um of a substrate tie) and the wide-metal spacing on Metal1 to Metal5 and TopMetal2.
+- `model` is the model bench. It fits `model/pietrim.va` at the corner to block simulations (the
+  trim array alone for the unit weights, the untrimmed macro at 0, 27 and 70 C and at 2.2, 3.3
+  and 3.6 V, and a supply ramp for the start-up), compiles it with OpenVAF, checks that the
+  compiled model gives what its equations give, and runs it against the transistors at the
+  production code. `model_sweep` runs the fitted model over temperature, supply and code.
+- `datasheet` draws the datasheet's plots and fills its electrical table from a sign-off run.
 - `benches` drives the trim and drift benches, `sweep` reads the drawn array's code sweep,
   `study` runs the crossings study and `runtimes` sums each bench's run time.
 
 ## Documents
 
-`doc/design_review.rst` keeps the design review table, `doc/failures.md` the design failures met
-on the way, and `doc/crossings.md` the crossings study.
+`doc/datasheet.md` is the macro's datasheet. `doc/design_review.rst` keeps the design review
+table, `doc/failures.md` the design failures met on the way, `doc/crossings.md` the crossings
+study and `doc/model_sweeps.md` the model sweeps.

@@ -200,3 +200,14 @@ baf7126. The 10 us steps read 95 % or more everywhere.
 In the extracted runs the reference and the output diode lag the edge by 10 to 20 mV for a few
 microseconds, which in weak inversion is a 25 to 50 % current error; closing the gap needs a
 faster reference path than 80 nA can charge, and the row stays open with its best figure.
+
+## Model
+
+**Model's flag asserted at 70 % of final.** The first start-up fit took tau from the time the
+mean output reached 63 % of final after the supply passed 2 V, and set the ready share from the
+transistors' ready time. The transistors' rise is a delay followed by a fast edge, not a first
+order, so at tt that gave tau 37.5 us and a ready share of 70 %: the model's rdy would rise
+while its outputs were at 70 % of final, which the macro never does. tau now puts the model's
+2 % settling at the transistors' own (tau = settling time / ln 50), which gives 9.4 to 14.2 us
+and a ready share of 98 % at every corner, and the bench runs the model on the same ramp to
+show its settling and ready times against the transistors'.
