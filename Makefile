@@ -11,6 +11,7 @@ CONFIG := signoff/pietrim.toml
 MODEL_CORNERS := tt,slow_cold,fast_hot,ss_bcs,ff_wcs
 SIGNOFF_OUT ?= build/signoff
 RUN ?= run at $(shell git rev-parse --short HEAD)
+MODEL_RUN ?= make model-sweeps at $(shell git rev-parse --short HEAD)
 
 PYTHON ?= python3
 
@@ -77,7 +78,7 @@ model-sweeps: netlists layout extracted
 
 # the datasheet's plots and electrical table, from a sign-off run and the model sweeps
 datasheet:
-	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) -m pietrim.datasheet --signoff $(SIGNOFF_OUT) --sweeps build/model/sweeps --run "$(RUN)" --doc doc
+	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) -m pietrim.datasheet --signoff $(SIGNOFF_OUT) --sweeps build/model/sweeps --run "$(RUN)" --model-run "$(MODEL_RUN)" --doc doc
 
 test: pytest signoff
 

@@ -9,7 +9,9 @@
 vsupply supply 0 pwl(0 0 10u 3.3 150u 3.3 {150u+te} 2.2 300u 2.2 {300u+te} 3.6 450u 3.6 {450u+te} 2.2 600u 2.2 {600u+te} 3.3)
 rsupply supply vdd 10
 x1 vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy pietrim
-.option method=gear itl1=1000 gmin=1e-13
+* abstol 0.1 pA and chgtol as in the zero deck: with the defaults the schematic view stalled on
+* the 2.2 to 3.6 V edge at tt ('timestep too small')
+.option method=gear itl1=1000 gmin=1e-13 abstol=1e-13 chgtol=1e-16
 
 .control
 save i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) v(rdy) v(vdd)

@@ -612,7 +612,7 @@ def publish(files):
         os.replace(name, path)
 
 
-def build(signoff_dir, sweeps_dir, run, doc_dir, config, cell_configs):
+def build(signoff_dir, sweeps_dir, run, doc_dir, config, cell_configs, model_run=None):
     """{path: bytes} of the four plots and the datasheet, and the lines that summarize them."""
     signoff_dir, doc_dir, config = Path(signoff_dir), Path(doc_dir), Path(config)
     if not run.strip():
@@ -645,7 +645,7 @@ def build(signoff_dir, sweeps_dir, run, doc_dir, config, cell_configs):
     waves = startup.read_waves(spec / "ramp" / TYPICAL / "ramp_0.txt")
     loops = read_loops(spec / "loop", list(corners))
     colours = colour_map(list(dict.fromkeys([*corners, *sweeps, *loops])))
-    model, extracted = f"model, {run}", f"{MACRO_VIEW}, {run}"
+    model, extracted = f"model, {model_run or run}", f"{MACRO_VIEW}, {run}"
 
     transfer, others = plot_transfer(sweeps, model, colours)
     startup_png, span = plot_startup(waves, extracted)
@@ -672,6 +672,7 @@ def main(argv=None):
     parser.add_argument("--signoff", required=True, help="the sign-off build folder, holding one folder for each configuration")
     parser.add_argument("--sweeps", required=True, help="folder of the model sweeps, CORNER.csv")
     parser.add_argument("--run", required=True, help="label of the run, printed on every plot and table")
+    parser.add_argument("--model-run", help="label of the model sweeps' run, on the model's plots (default: --run)")
     parser.add_argument("--doc", required=True, help="folder of datasheet.md, which gets the table and the plots")
     parser.add_argument("--config", default="signoff/pietrim.toml", help="the macro's configuration")
     parser.add_argument("--cell-config", action="append", dest="cell_configs",
@@ -681,7 +682,7 @@ def main(argv=None):
     if cell_configs is None:
         cell_configs = [Path(args.config).parent / f"{cell}.toml" for cell in ("pietrim_core", "pietrim_trim")]
     try:
-        files, summary = build(args.signoff, args.sweeps, args.run, args.doc, args.config, cell_configs)
+        files, summary = build(args.signoff, args.sweeps, args.run, args.doc, args.config, cell_configs, args.model_run)
         publish(files)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -211,3 +211,38 @@ while its outputs were at 70 % of final, which the macro never does. tau now put
 2 % settling at the transistors' own (tau = settling time / ln 50), which gives 9.4 to 14.2 us
 and a ready share of 98 % at every corner, and the bench runs the model on the same ramp to
 show its settling and ready times against the transistors'.
+
+## Start-up within 20 us, stretch goal (three attempts)
+
+A 10 us supply ramp settles in 40 to 56 us on the schematic (up to 65 us extracted) and a
+release from zero current in 17 to 29 us. Two nodes are slow, each about 3.6 pF of gate: tref,
+with 129 unit gates of 2u/8u on it (array, reference diode and the flag's copies), which only
+the feed's 64 to 95 nA can pull down, and the loop line, with M4, MF, the flag's sinks, M5, Mk
+and Mrst. During a ramp tref follows vdd and must then fall by its whole VSG (0.40 V at ff_wcs,
+0.64 V at slow_cold): 19 to 25 us of slew, and three to four C·nUt/I time constants more to
+come within the 1 mV that is 2 % of a weak-inversion unit. At tt the core runs by 14 us and the
+rest is the tref slew. At ff_wcs the 0.5u/5u start device holds py at only 1.04 V, the kill
+turns st off at 18 us with I5 near 4 nA, and the loop line crawls the last 0.1 V on tens of nA.
+
+The attempts were run on the schematics at every corner, `--samples 0`, against the unchanged
+schematic run the same way; each keeps the change before it.
+
+1. Start device Mst 2u/1u: the core runs within 1 us of the end of the ramp. Ramp 40.0 us at
+   ff_wcs (43.3 us worst, slow_cold), release 22.2 us at ff_wcs and 24.1 us at fast_hot, where
+   the handed-over core overshoots. No other row moved.
+2. Kill device Mk 3u/10u (k = 1.5), so the start path acts longer: 0.3 to 1.2 us gained, st
+   in operation up to 55 mV at fast_hot against 100 mV.
+3. A third kick capacitor, with Msw in its own n-well on kick so that its body effect no longer
+   holds the stored charge back from st: the feed is overdriven (200 to 500 nA for a few us).
+   Ramp 32.8 us at ff_wcs (41.4 us worst), release 18.9 us at ff_wcs and under 20 us at every
+   corner but fast_hot (24.3 us). A 1 us supply step at fast_hot then fires the start path
+   (169 % overshoot), the fault that the reset device Mrst was added to prevent.
+
+The ramp's floor is the core's start plus the tref slew, C·VSG/I_feed: about 33 us at tt and
+38 to 40 us at ff_wcs and slow_cold. A feed three times larger would add about 0.16 uA of Iq and
+raise the slew rate only about 1.8 times, because every extra unit of feed needs its reference
+unit, and the kill threshold (st_low at fast_hot needs k of at least 1.25) ends the start path
+at a third of the final current. A tref of a third of the area would need unit sigma 1.7 times
+higher, which the trim-step and flag-matching rows cannot take. Both stretch goals stay open
+with the drawn core's figures. Attempt 1 is worth taking into the core's next layout, since it
+cuts the ramp by a quarter at no cost to a row.
