@@ -128,26 +128,31 @@ def parse_where(text):
     return match["corner"], int(match["sample"]) if match["sample"] else None
 
 
-def read_values(path):
-    """{row name: [(value, unit, corner, sample)]} of a sign-off values.csv."""
+def csv_rows(path, columns, what):
+    """(line number, fields, column index) of each non-empty row of a CSV whose header names the columns."""
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
     except OSError as error:
-        raise DataError(f"{path}: can't read the values ({error.strerror})") from error
+        raise DataError(f"{path}: can't read the {what} ({error.strerror})") from error
     if not lines:
         raise DataError(f"{path}: empty file")
-    header = lines[0]
-    if missing := [name for name in VALUES_COLUMNS if name not in header]:
+    header = [name.strip() for name in lines[0]]
+    if missing := [name for name in columns if name not in header]:
         raise DataError(f"{path}: no column {', '.join(missing)} in the header {','.join(header)!r}")
-    index = {name: header.index(name) for name in VALUES_COLUMNS}
-
-    found = {}
+    index = {name: header.index(name) for name in columns}
     for number, fields in enumerate(lines[1:], 2):
         if not fields:
             continue
         if len(fields) != len(header):
             raise DataError(f"{path}:{number}: expected {len(header)} fields, found {len(fields)}")
+        yield number, fields, index
+
+
+def read_values(path):
+    """{row name: [(value, unit, corner, sample)]} of a sign-off values.csv."""
+    found = {}
+    for number, fields, index in csv_rows(path, VALUES_COLUMNS, "values"):
         name, where, unit = fields[index["row"]], fields[index["where"]], fields[index["unit"]]
         try:
             value = float(fields[index["value"]])
@@ -335,24 +340,8 @@ def replace_table(text, table):
 
 def read_sweep(path):
     """A corner's model sweep: trimmed code, {(temp, vdd): nA} and {(temp, code): nA} at 3.3 V."""
-    try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise DataError(f"{path}: can't read the sweep ({error.strerror})") from error
-    if not lines:
-        raise DataError(f"{path}: empty file")
-    header = [name.strip() for name in lines[0]]
-    if missing := [name for name in SWEEP_COLUMNS if name not in header]:
-        raise DataError(f"{path}: no column {', '.join(missing)} in the header {','.join(header)!r}")
-    index = {name: header.index(name) for name in SWEEP_COLUMNS}
-
     grid, transfer, codes = {}, {}, set()
-    for number, fields in enumerate(lines[1:], 2):
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise DataError(f"{path}:{number}: expected {len(header)} fields, found {len(fields)}")
+    for number, fields, index in csv_rows(path, SWEEP_COLUMNS, "sweep"):
         part = fields[index["part"]].strip()
         try:
             temp, vdd, code, current = (float(fields[index[name]]) for name in SWEEP_COLUMNS[1:])
