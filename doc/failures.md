@@ -154,6 +154,12 @@ gear alone carried it; an absolute current tolerance of 0.1 pA (abstol=1e-13) in
 the command benches did, with the same currents at 27 C to five digits and the same run time
 (a stand-alone run of the trim sweep and the 27 C deck, fast_hot).
 
+**Step deck stalled on the schematics.** Run with every block as a schematic (`--schematic`), the
+step bench stopped at tt at 300.6 us, on the edge from 2.2 to 3.6 V, with 'timestep too small';
+the extracted runs of CI never did. The deck now uses the zero deck's tolerances (abstol=1e-13,
+chgtol=1e-16). The schematic run then reads 97.1 % and 93.5 % at tt, and the extracted runs
+moved by at most 0.03 % (78.34 % at slow_cold against 78.31 %, CI runs at 99fc4eb and 9fd2ac7).
+
 **Crossings study refused one sample.** `signoff sim --samples 1` is refused (0, or 2 or more),
 and `--samples 0` leaves out the loop and zero rows, which carry samples. The study runs two
 fixed-seed samples.
