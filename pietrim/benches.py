@@ -51,8 +51,9 @@ def register_lines(codes_at):
 PINS = "vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy"
 
 
-def deck(title, codes_at, stop, measures, vdd=None, temperature=None, macro=None, control=()):
-    """A transient of the macro with its register, supply and loads; `macro` replaces the transistors' instance."""
+def deck(title, codes_at, stop, measures, vdd=None, temperature=None, macro=None, control=(), ramp_s=10e-6):
+    """A transient of the macro with its register, supply ramp (from 0 V over ramp_s) and loads; `macro` replaces
+    the transistors' instance."""
     lines = [f"* {title}", f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
@@ -60,7 +61,7 @@ def deck(title, codes_at, stop, measures, vdd=None, temperature=None, macro=None
         lines.append(f".temp {temperature}")
     lines += [f".include {ROOT / 'spice' / 'pietrim.spice'}", f".include {ROOT / 'benches' / 'loads.inc'}"]
     lines += register_lines(codes_at)
-    lines += ["vsupply supply 0 pwl(0 0 10u {vdd})", "rsupply supply vdd 10"]
+    lines += [f"vsupply supply 0 pwl(0 0 {ramp_s:.9g} {{vdd}})", "rsupply supply vdd 10"]
     lines += list(macro) if macro else [f"x1 {PINS} pietrim"]
     # abstol 0.1 pA, a millionth of the 100 nA output: with the default 1 pA one drift deck
     # (fast_hot, 0 C) stalled on the output node early in the supply ramp
