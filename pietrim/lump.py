@@ -92,6 +92,27 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 GEOMETRY = ("ad", "as", "pd", "ps")
 
 
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def junctions(members):
+    """Junction areas and perimeters of parallel devices, summed per net and named as on the first device.
+
+    A member drawn the other way round has its drain on the first device's source net, so its ad and
+    pd count on that side.
+    """
+    first_drain = members[0][0][1]
+    names = [name for name in GEOMETRY if name in members[0][1]]
+    totals = dict.fromkeys(names, 0.0)
+    for plain, params in members:
+        if sorted(name for name in GEOMETRY if name in params) != sorted(names):
+            raise DataError(f"MOS device {plain[0]} gives other junction parameters than {members[0][0][0]}")
+        for name in names:
+            slot = name if plain[1] == first_drain else SWAPPED[name]
+            totals[slot] += value(params[name])
+    return totals
+
+
 def merge_devices(text):
     """Drop MOS dummies with every terminal on one supply, and merge identical parallel MOS devices."""
     out, groups, order = [], {}, []
@@ -123,9 +144,8 @@ def merge_devices(text):
         members = groups[entry]
         plain, params = members[0]
         merged = dict(params)
-        for name in GEOMETRY:
-            if name in params:
-                merged[name] = f"{sum(value(member[1][name]) for member in members) / len(members):.6g}"
+        for name, total in junctions(members).items():
+            merged[name] = f"{total / len(members):.6g}"
         merged["m"] = str(len(members))
         lines.append(" ".join(plain + [f"{key}={item}" for key, item in merged.items()]))
     return "\n".join(lines) + "\n", sum(len(members) for members in groups.values()), len(groups)

@@ -80,8 +80,10 @@ def test_parallel_devices_merge_and_supply_dummies_go():
     assert (devices, kept) == (5, 4)
     lines = text.splitlines()
     diode = next(line for line in lines if line.startswith("X0 "))
-    # two diodes drawn either way round become one with m=2 and their mean junctions
-    assert "m=2" in diode and "ad=2e-12" in diode and "as=2e-12" in diode
+    # two diodes drawn either way round become one with m=2: X0's drain (vdd) carries its own ad
+    # and X1's as, 3 pF of area over two devices, and tref the other 5
+    assert "m=2" in diode and "ad=1.5e-12" in diode and "as=2.5e-12" in diode
+    assert "pd=5e-06" in diode and "ps=5e-06" in diode
     assert not any(line.startswith(("X1 ", "X3 ")) for line in lines)
     # a dummy on a signal net stays, since its gate loads that net
     assert any(line.startswith("X4 ") for line in lines)
@@ -94,3 +96,21 @@ def test_merge_refuses_odd_mos_lines():
         lump.merge_devices(MOS_CASE.replace("X5 feed loop tail vss", "X5 feed loop tail"))
     with pytest.raises(DataError):
         lump.merge_devices(MOS_CASE.replace("w=10u l=10u\nC0", "w=10u l=10u m=2\nC0"))
+
+
+def test_junctions_sum_per_net_in_either_order():
+    first = ["X0", "a", "g", "b", "vss", "sg13_hv_nmos"], {"ad": "1p", "as": "4p", "pd": "2u", "ps": "8u"}
+    swapped = ["X1", "b", "g", "a", "vss", "sg13_hv_nmos"], {"ad": "3p", "as": "5p", "pd": "6u", "ps": "10u"}
+    totals = lump.junctions([first, swapped])
+    assert totals["ad"] == pytest.approx(6e-12) and totals["as"] == pytest.approx(7e-12)
+    assert totals["pd"] == pytest.approx(12e-6) and totals["ps"] == pytest.approx(14e-6)
+    # with X1 first, the same junctions are named from its side
+    totals = lump.junctions([swapped, first])
+    assert totals["ad"] == pytest.approx(7e-12) and totals["as"] == pytest.approx(6e-12)
+
+
+def test_junctions_refuse_a_member_without_its_areas():
+    first = ["X0", "a", "g", "b", "vss", "sg13_hv_nmos"], {"ad": "1p", "as": "4p"}
+    bare = ["X1", "a", "g", "b", "vss", "sg13_hv_nmos"], {"ad": "1p"}
+    with pytest.raises(DataError):
+        lump.junctions([first, bare])
