@@ -15,9 +15,17 @@ MODEL_RUN ?= make model-sweeps at $(shell git rev-parse --short HEAD)
 
 PYTHON ?= python3
 
-.PHONY: all netlists layout extracted layout-png run crossings model model-sweeps datasheet test pytest signoff clean
+.PHONY: all setup netlists layout extracted layout-png run crossings model model-sweeps datasheet test pytest signoff clean
 
 all: netlists layout extracted
+
+# The Python packages that the product code, tests and plots import, once per build folder
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -43,7 +51,7 @@ build/layout/%.gds: layout/%.tcl
 
 # Each drawn cell's extraction in the lighter form that the macro's configuration simulates
 # (signoff holds it to the layout and to Magic's capacitance).
-build/extracted/%.lumped.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+build/extracted/%.lumped.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml pietrim/lump.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) -m pietrim.lump build/extracted/$*.spice $@
 
@@ -53,14 +61,14 @@ layout-png: $(DRAWN:%=doc/%.png)
 doc/%.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
-# the macro at tt, centre code: its four outputs
-run: netlists
+# the macro at tt, centre code: its four outputs, on the extracted core and trim array
+run: setup netlists layout extracted
 	signoff sim $(CONFIG) top --corner tt
 	@grep -h '^iout_na' build/signoff/pietrim.sim.top/spec/top/tt/run.log
 
 # the shortest benches at every crossing of process, passives, supply and temperature, outside
 # CI; writes doc/crossings.md
-crossings: netlists
+crossings: setup netlists layout extracted
 	$(PYTHON) -m pietrim.study
 
 # the Verilog-A model alone; the model bench compiles its own copy in each run folder
@@ -72,17 +80,17 @@ build/model/pietrim.osdi: model/pietrim.va
 
 # the fitted model over temperature, supply and code at every corner, outside CI; the fits come
 # from the model bench at each corner, and doc/model_sweeps.md records the figures, misses included
-model-sweeps: netlists layout extracted
+model-sweeps: setup netlists layout extracted
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 --out build/model/fit
 	$(PYTHON) -m pietrim.model_sweep build/model/fit build/model/sweeps doc/model_sweeps.md --label "the model bench's fits, $(RUN)"
 
 # the datasheet's plots and electrical table, from a sign-off run and the model sweeps
-datasheet:
+datasheet: setup
 	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) -m pietrim.datasheet --signoff $(SIGNOFF_OUT) --sweeps build/model/sweeps --run "$(RUN)" --model-run "$(MODEL_RUN)" --doc doc
 
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # the drawn cells first (DRC, LVS, extraction), then every row of the macro on their extraction
