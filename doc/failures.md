@@ -51,6 +51,25 @@ through the kick capacitors, the start device pulled py down and the outputs ove
 The kick capacitors now drive their own node, which reaches st only while loop_out is low and is
 held at ground by two copies of M5 while the core runs; the overshoot is now 6 %.
 
+**pq's well junction left out of both views.** M3 sits in its own n-well on pq (18.3 x 11.72 um),
+and neither PSP nor Magic's extraction on this kit gives that well's junction to the substrate, so
+every run had pq about 27 fF (at 2.7 V of reverse bias; 49 fF at zero) light to ground. With the
+kit's n-well diode added at the level above, the 1 us supply steps at slow_cold dipped the
+outputs to 71.8 % while rdy was high, against 78.3 % without it, and rdy dropped for 6.2 us
+after a 10 us step, against never (`signoff sim signoff/pietrim.toml step --corner slow_cold`,
+extracted core and trim, both runs on the same tree). A falling supply must pull pq down through
+M3's 40 nA, and 1.4 V/us on 30 to 45 fF asks for 42 to 63 nA. We looked for other devices in wells of
+their own (PMOS bulks in all four netlists, n-well shapes in both GDS): M3 is the only one, and
+the wells bench now counts any such well that has no diode.
+
+We then took pq's coupling off ground. pq's route between blocks now runs between vdd lines,
+as tref's and py's do, which brought the same run to 76.7 % with rdy never low after a 10 us
+step. Inside the drawn core pq has only 1 fF to vss. Moving M3 into the vdd well would remove
+the junction, but the body effect on M3 raised the untrimmed output at tt from 103.1 to 135.2 nA
+and cut the saturation margin at slow_cold from 354 to 170 mV (schematics, M3's bulk tied to
+vdd, `signoff sim ... top --corner tt --schematic` and `headroom --corner slow_cold
+--schematic`), which takes the trim range away, so M3 keeps its own well.
+
 ## Trim mirror
 
 **Line regulation at fast_hot.** With the feed drain directly on tref the block alone gave
