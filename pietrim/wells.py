@@ -1,8 +1,9 @@
 """PMOS devices in an n-well of their own, and whether the simulated netlist carries that well's junction.
 
 PSP has no well-to-substrate junction and Magic's extraction on this kit gives no well capacitance,
-so every n-well that is not at vdd needs the kit's n-well diode (ddnwpsub) on its net: at the level
-above when the well's net is a port of its cell, inside the cell when it is not.
+so every n-well that is not at vdd needs that junction on its net, as the kit's n-well diode (ddnwpsub)
+or as a capacitor to ground named cwell_*: at the level above when the well's net is a port of its
+cell, inside the cell when it is not.
 """
 
 import argparse
@@ -17,11 +18,12 @@ LEVELS = ROOT / "spice" / "pietrim.spice"
 PARENT = "pietrim_open"
 PMOS = "sg13_hv_pmos"
 WELL_DIODE = "ddnwpsub"
+WELL_CAPACITOR = "cwell"
 SUPPLY, GROUND = "vdd", "vss"
 
 
 def subcircuits(text):
-    """{name: (ports, [instance words])} of every .subckt, continuation lines joined."""
+    """{name: (ports, [instance and capacitor words])} of every .subckt, continuation lines joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -43,7 +45,7 @@ def subcircuits(text):
             if current is None:
                 raise DataError(".ends without .subckt")
             current = None
-        elif current is not None and keyword[0] == "x":
+        elif current is not None and keyword[0] in "xc":
             found[current][1].append([word for word in words if "=" not in word])
     if current is not None:
         raise DataError(f".subckt {current} has no .ends")
@@ -56,7 +58,7 @@ def own_wells(cells):
     for name, (_, instances) in cells.items():
         by_net = {}
         for words in instances:
-            if words[-1] != PMOS:
+            if not words[0].lower().startswith("x") or words[-1] != PMOS:
                 continue
             if len(words) != 6:
                 raise DataError(f"{name}: PMOS line {' '.join(words)!r} is not 'name d g s b model'")
@@ -66,13 +68,17 @@ def own_wells(cells):
     return wells
 
 
-def diode_nets(instances):
-    """Nets that carry a well diode to ground, among instance lines."""
+def junction_nets(elements):
+    """Nets that carry a well junction to ground: a well diode instance or a cwell_* capacitor."""
     nets = set()
-    for words in instances:
-        if words[-1] == WELL_DIODE:
+    for words in elements:
+        if words[0].lower().startswith("x") and words[-1] == WELL_DIODE:
             if len(words) != 4 or words[2] != GROUND:
                 raise DataError(f"well diode {' '.join(words)!r} is not 'name well {GROUND} {WELL_DIODE}'")
+            nets.add(words[1])
+        elif words[0].lower().startswith(WELL_CAPACITOR):
+            if len(words) != 4 or words[2] != GROUND:
+                raise DataError(f"well capacitor {' '.join(words)!r} is not 'name well {GROUND} value'")
             nets.add(words[1])
     return nets
 
@@ -82,25 +88,25 @@ def check(cells, levels):
     if PARENT not in levels:
         raise DataError(f"no .subckt {PARENT} in the levels above the cells")
     _, parent = levels[PARENT]
-    parent_diodes = diode_nets(parent)
+    parent_junctions = junction_nets(parent)
     results = []
     for cell, net, devices in own_wells(cells):
         ports, instances = cells[cell]
         if net in ports:
-            users = [words for words in parent if words[-1] == cell]
+            users = [words for words in parent if words[0].lower().startswith("x") and words[-1] == cell]
             if len(users) != 1:
                 raise DataError(f"{PARENT} places {cell} {len(users)} times, not once")
             if len(users[0]) != len(ports) + 2:
                 raise DataError(f"{PARENT}: {users[0][0]} has {len(users[0]) - 2} nodes, {cell} {len(ports)} ports")
             outer = users[0][1 + ports.index(net)]
-            results.append((cell, net, f"{PARENT}/{outer}", devices, outer in parent_diodes))
+            results.append((cell, net, f"{PARENT}/{outer}", devices, outer in parent_junctions))
         else:
-            results.append((cell, net, f"{cell}/{net}", devices, net in diode_nets(instances)))
+            results.append((cell, net, f"{cell}/{net}", devices, net in junction_nets(instances)))
     return results
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Own n-wells of the simulated cells and their junction diodes")
+    parser = argparse.ArgumentParser(description="Own n-wells of the simulated cells and their junctions")
     parser.add_argument("netlist", nargs="?", help="the cells as simulated (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--levels", default=str(LEVELS), help="the SPICE levels above the cells")
     args = parser.parse_args(argv)

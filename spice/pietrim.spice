@@ -21,10 +21,13 @@ cwire_tref tref vdd 20f
 cwire_py py vdd 20f
 cwire_itrim itrim vss 10f
 
-* M3's own n-well on pq (18.3 x 11.72 um, 214.5 um2 and 60.0 um of edge, as drawn in the
-* core's layout) and its junction to the substrate: PSP and Magic's extraction leave it out,
-* so the kit's n-well diode stands in for it, about 27 fF at 2.7 V of reverse bias
-xwell_pq pq vss ddnwpsub w=18.3u l=11.72u
+* M3's own n-well on pq (18.3 x 11.72 um, 214.5 um2 and 60.0 um of edge, as drawn in the core's
+* layout) and its junction to the substrate, which PSP and Magic's extraction leave out. The kit's
+* n-well diode of that size (ddnwpsub w=18.3u l=11.72u) gives 26 to 33 fF over the 1.2 to 3.0 V of
+* reverse bias that pq sees in operation, 0 to 70 C, and no leakage above the simulator's gmin. It
+* stands here as its largest value, a plain capacitor, because the diode's series resistance
+* stalled a supply ramp at 0 C ('timestep too small').
+cwell_pq pq vss 33f
 .ends
 
 .subckt pietrim vdd vss trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy

@@ -26,6 +26,14 @@ def test_inner_well_with_its_diode_in_the_cell():
     assert [modelled for *_, modelled in results(cells)] == [True, True]
 
 
+def test_capacitor_stands_for_the_junction():
+    levels = LEVELS.replace("xwell_bias bias vss ddnwpsub w=18.3u l=11.72u", "cwell_bias bias vss 33f")
+    assert [modelled for *_, modelled in results(levels=levels)] == [True, False]
+    # a wire load on the same net is not a junction
+    levels = LEVELS.replace("xwell_bias bias vss ddnwpsub w=18.3u l=11.72u", "cwire_other bias vss 33f")
+    assert [modelled for *_, modelled in results(levels=levels)] == [False, False]
+
+
 def test_diode_on_another_net_does_not_count():
     levels = LEVELS.replace("xwell_bias bias vss", "xwell_bias out vss")
     assert sum(not modelled for *_, modelled in results(levels=levels)) == 2
@@ -46,6 +54,7 @@ def test_cli_counts_in_any_cell_order(tmp_path, capsys):
     (CELLS.replace(".ends\n.subckt aux", ".subckt aux"), LEVELS),
     (CELLS, LEVELS.replace("pietrim_open", "other")),
     (CELLS, LEVELS.replace("xwell_bias bias vss", "xwell_bias bias vdd")),
+    (CELLS, LEVELS.replace("xwell_bias bias vss ddnwpsub w=18.3u l=11.72u", "cwell_bias bias vdd 33f")),
     (CELLS, LEVELS.replace("xa vdd vss out aux", "xa vdd vss out aux\nxc2 vdd vss bias mid core")),
 ])
 def test_garbled_netlists_fail(cells, levels):
