@@ -132,20 +132,41 @@ def code_sweep(name, vdd=None, temperature=None):
     return sweep, log
 
 
-def trimmed_code(sweep):
-    """The production procedure on the mean of the four outputs, measured from the sweep."""
+def trimmed_code(sweep, trail=None):
+    """The production procedure on the mean of the four outputs, each measurement read from the sweep.
+
+    The untrimmed current is the mean at code 0; every (code, current) measured is appended to trail.
+    """
     def measure(code):
-        return sum(sweep[code]) / 4
+        if code not in sweep:
+            raise DataError(f"the code sweep has no current at code {code}")
+        current = sum(sweep[code]) / 4
+        if trail is not None:
+            trail.append((code, current))
+        return current
     return trim.procedure(measure(0), measure)
+
+
+def report_trim(sweep):
+    """Run the procedure on a sweep and print its measurements and final status as comments."""
+    trail = []
+    code, current, status = trimmed_code(sweep, trail)
+    untrimmed = trail[0][1]
+    first, _ = trim.pick(untrimmed)
+    measured = ", ".join(f"{value * 1e9:.3f} nA at {at}" for at, value in trail[1:])
+    print(f"* untrimmed {untrimmed * 1e9:.3f} nA, pick {first} expecting {trim.expected(untrimmed, first) * 1e9:.3f} nA; "
+          f"measured {measured}")
+    print(f"* final code {code}, {current * 1e9:.3f} nA, status {status}")
+    return code, status
 
 
 def run_trim():
     sweep, _ = code_sweep("trim_sweep")
     mean_curve = {code: sum(values) / 4 for code, values in sweep.items()}
-    code, _, status = trimmed_code(sweep)
-    print(f"* untrimmed {mean_curve[0] * 1e9:.3f} nA, code {code}, status {status}")
-    for output, current in enumerate(sweep[code]):
+    code, status = report_trim(sweep)
+    for current in sweep[code]:
         print(f"iout_err_pct = {(current / trim.TARGET_A - 1) * 100:.4f}")
+    print(f"trim_pass = {int(status == 'pass')}")
     print(f"cover_lsb = {trim.cover_lsb(mean_curve):.4f}")
     print(f"lsb_pct = {trim.lsb_pct(mean_curve):.4f}")
     print(f"code = {code}")
@@ -153,8 +174,8 @@ def run_trim():
 
 def run_drift():
     sweep, _ = code_sweep("drift_trim", vdd=3.3, temperature=27)
-    code, _, status = trimmed_code(sweep)
-    print(f"* trimmed at 27 C, 3.3 V to code {code} ({status})")
+    print("* trimmed at 27 C, 3.3 V")
+    code, _ = report_trim(sweep)
     supply = float(environment("SIGNOFF_VDD"))
     currents = {}
     for temperature in (27, *DRIFT_TEMPERATURES):

@@ -20,10 +20,15 @@ TARGET_A = 100e-9
 VALID_RANGE_A = (30e-9, 300e-9)
 MAX_STEPS = 2
 PASS_PCT = 4.0
+FOLLOW_LSB = 1.5
 
 UNITS = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9, "pA": 1e-12}
-# The statuses pick writes, and the code each one goes with (any code for ok)
+
+# Statuses of a round file: pick's three and retry ask for a measurement at the code, the last three are final
 PICK_STATUS_CODE = {"ok": None, "below_range": CODE_MIN, "above_range": CODE_MAX}
+RETRY = "retry"
+FINAL_STATUSES = ("pass", "fail", "out_of_range")
+STATUSES = (*PICK_STATUS_CODE, RETRY, *FINAL_STATUSES)
 
 
 def units_on(code):
@@ -76,41 +81,45 @@ def pick(untrimmed):
     return code, "ok"
 
 
-def step(code, current, measure):
-    """Step by one code towards the target at most MAX_STEPS times, only while a step brings the current closer.
+def expected(untrimmed, code):
+    """Current a die should give at code, from its untrimmed current and the units on."""
+    return check_current(untrimmed) * units_on(code) / CENTRE_UNITS
 
-    current is the output current at code; measure(code) returns it at another code, in amperes.
+
+def follows(untrimmed, code, current):
+    """Whether the current measured at the picked code lies within FOLLOW_LSB of what the pick expected.
+
+    An LSB is one unit of the untrimmed current, untrimmed / 56.
     """
-    for _ in range(MAX_STEPS):
-        neighbour = code + 1 if current < TARGET_A else code - 1
-        if neighbour not in CODES:
-            break
-        trial = check_current(measure(neighbour))
-        if abs(trial - TARGET_A) >= abs(current - TARGET_A):
-            break
-        code, current = neighbour, trial
-    return code, current
+    # The margin keeps exactly 1.5 LSB computed a hair over from failing.
+    limit = FOLLOW_LSB * check_current(untrimmed) / CENTRE_UNITS
+    return abs(check_current(current) - expected(untrimmed, code)) <= limit * (1 + 1e-9)
 
 
-def procedure(untrimmed, measure):
-    """Pick a code, measure there, and step by one towards the target at most twice.
+def closer(current, other):
+    return abs(current - TARGET_A) < abs(other - TARGET_A)
 
-    measure(code) returns the output current in amperes at that code.
+
+def towards(current):
+    return 1 if current < TARGET_A else -1
+
+
+def next_step(code, current, first):
+    """Code of the next step from a die measured at code, or None.
+
+    A step goes one code towards the target, only where the units on predict a closer current, never
+    back towards the picked code `first`, and at most MAX_STEPS from it.
     """
-    code, status = pick(untrimmed)
-    code, current = step(code, check_current(measure(code)), measure)
-    return code, current, status
-
-
-def predict(code, current):
-    """measure() for a die measured once: the current at another code scales with the units on."""
-    units = units_on(code)
-    return lambda other: current * units_on(other) / units
+    neighbour = code + towards(current)
+    if neighbour not in CODES or not abs(code - first) < abs(neighbour - first) <= MAX_STEPS:
+        return None
+    predicted = current * units_on(neighbour) / units_on(code)
+    return neighbour if closer(predicted, current) else None
 
 
 def final_status(code, current, picked="ok"):
     """pass within PASS_PCT of the target, edge included; out_of_range at an end of the codes or after a
-    pick limited to them; fail otherwise, for a die that does not follow the current its pick expected."""
+    pick limited to them; fail otherwise."""
     # The margin keeps 104 nA computed as 104.0000000001 nA inside the window.
     if abs(current / TARGET_A - 1) <= PASS_PCT / 100 + 1e-9:
         return "pass"
@@ -119,13 +128,71 @@ def final_status(code, current, picked="ok"):
     return "fail"
 
 
-def check(code, measured, picked="ok"):
-    """Final code, expected current and status of a die measured once, at its first code.
+def check_state(untrimmed, code, status, current):
+    """Refuse a die's row that pick or advance could not have written.
 
-    The procedure's steps run on currents predicted from the measured one by the units on.
+    current is None after pick, the current measured one code back for retry, and the current measured
+    at code for a final status.
     """
-    code, current = step(code, check_current(measured), predict(code, measured))
-    return code, current, final_status(code, current, picked)
+    check_current(untrimmed)
+    check_code(code)
+    if status not in STATUSES:
+        raise DataError(f"status {status!r} is not one that pick or check writes ({', '.join(STATUSES)})")
+    if status in PICK_STATUS_CODE:
+        if PICK_STATUS_CODE[status] is not None and code != PICK_STATUS_CODE[status]:
+            raise DataError(f"status {status} goes with code {PICK_STATUS_CODE[status]} only, found {code}")
+        if current is not None:
+            raise DataError(f"status {status} comes before any measurement, so its current must be empty")
+        first, picked = pick(untrimmed)
+        if (code, status) != (first, picked):
+            raise DataError(f"code {code} {status} is not what pick gives for {untrimmed * 1e9:g} nA "
+                            f"({first} {picked})")
+        return
+    if current is None:
+        raise DataError(f"status {status} needs the current measured")
+    check_current(current)
+    if status == RETRY:
+        first, _ = pick(untrimmed)
+        if not 1 <= (code - first) * towards(current) <= MAX_STEPS:
+            raise DataError(f"retry at code {code} is not a step towards {TARGET_A * 1e9:g} nA from "
+                            f"{current * 1e9:g} nA within {MAX_STEPS} codes of the pick ({first})")
+
+
+def advance(untrimmed, code, status, current, measured):
+    """A die's next (code, status, current) from the current measured at code.
+
+    status is pick's (the first measurement, at the picked code) or retry (a step, with current measured
+    one code back). The answer is either retry at the next code to measure, with the current just
+    measured, or the final code with the current measured there and its final status. A die that does
+    not follow its pick fails at once, and a step that measures no closer goes back.
+    """
+    check_state(untrimmed, code, status, current)
+    if status not in PICK_STATUS_CODE and status != RETRY:
+        raise DataError(f"status {status} is final, so nothing more is measured")
+    measured = check_current(measured)
+    first, picked = pick(untrimmed)
+    if status == RETRY:
+        if not closer(measured, current):
+            back = code - towards(current)
+            return back, final_status(back, current, picked), current
+    elif not follows(untrimmed, code, measured):
+        return code, "fail", measured
+    following = next_step(code, measured, first)
+    if following is not None:
+        return following, RETRY, measured
+    return code, final_status(code, measured, picked), measured
+
+
+def procedure(untrimmed, measure):
+    """Final code, the current measured there and the status of one die.
+
+    measure(code) returns the output current in amperes at that code; it is asked at most 1 + MAX_STEPS times.
+    """
+    code, status = pick(untrimmed)
+    current = None
+    while status not in FINAL_STATUSES:
+        code, status, current = advance(untrimmed, code, status, current, measure(code))
+    return code, current, status
 
 
 def code_curve(currents):
@@ -243,30 +310,33 @@ def parse_code(text):
     return int(value)
 
 
-def parse_status(text, code):
-    if text not in PICK_STATUS_CODE:
-        raise DataError(f"status {text!r} is not one that pick writes ({', '.join(PICK_STATUS_CODE)})")
-    if PICK_STATUS_CODE[text] is not None and code != PICK_STATUS_CODE[text]:
-        raise DataError(f"status {text} goes with code {PICK_STATUS_CODE[text]} only, found {code}")
-    return text
-
-
 def read_currents(path):
     """Rows (die, amperes) of a CSV whose current column names its unit, e.g. current_nA."""
     rows = read_table(path, [CURRENT_COLUMN], lambda fields, scale: [parse_current(fields[0], scale)])
     return [(die, current) for _, die, current in rows]
 
 
-def read_codes(path):
-    """Rows (line, die, code, status) of the CSV that pick writes."""
+ROUND_COLUMNS = ["code", "status", "current_nA", "untrimmed_nA"]
+
+
+def nano(amperes):
+    """A current as written in a round file: nA to 12 digits, which reads back to the same code and status."""
+    return f"{amperes * 1e9:.12g}"
+
+
+def read_round(path):
+    """Rows (line, die, code, status, current or None, untrimmed) of a round file that pick or check wrote."""
     def parse(fields, scale):
         code = parse_code(fields[0])
-        return [code, parse_status(fields[1], code)]
-    return read_table(path, ["code", "status"], parse)
+        current = parse_current(fields[2], UNITS["nA"]) if fields[2] else None
+        untrimmed = parse_current(fields[3], UNITS["nA"])
+        check_state(untrimmed, code, fields[1], current)
+        return [code, fields[1], current, untrimmed]
+    return read_table(path, ROUND_COLUMNS, parse)
 
 
 def read_measured(path):
-    """Rows (line, die, code, amperes) of a CSV die,code,current_<unit>: each die measured at its first code."""
+    """Rows (line, die, code, amperes) of a CSV die,code,current_<unit>: each die at the code its round asked for."""
     return read_table(path, ["code", CURRENT_COLUMN],
                       lambda fields, scale: [parse_code(fields[0]), parse_current(fields[1], scale)])
 
@@ -321,7 +391,12 @@ def write_csv(output, header, rows):
 def run_pick(untrimmed, codes):
     dies = read_currents(untrimmed)
     check_output(codes, {untrimmed: "untrimmed currents"})
-    write_csv(codes, ["die", "code", "status"], [(die, *pick(current)) for die, current in dies])
+    rows = []
+    for die, current in dies:
+        # pick from the current as written, so that check finds the same code from the file
+        written = nano(current)
+        rows.append((die, *pick(parse_current(written, UNITS["nA"])), "", written))
+    write_csv(codes, ["die", *ROUND_COLUMNS], rows)
 
 
 def some(dies, shown=5):
@@ -329,27 +404,39 @@ def some(dies, shown=5):
     return ", ".join(dies[:shown]) + more
 
 
-def run_check(codes, measured, final):
-    picked = {die: (number, code, status) for number, die, code, status in read_codes(codes)}
+def run_check(last, measured, following):
+    dies = {die: (code, status, current, untrimmed) for _, die, code, status, current, untrimmed in read_round(last)}
+    asked = {die: row[0] for die, row in dies.items() if row[1] not in FINAL_STATUSES}
+    if not asked:
+        raise DataError(f"{last}: every die is finished, so nothing was to be measured")
     readings = read_measured(measured)
-    check_output(final, {codes: "picked codes", measured: "measured currents"})
+    check_output(following, {last: "round file", measured: "measured currents"})
+
     current_of = {}
     for number, die, code, current in readings:
-        if die not in picked:
-            raise DataError(f"{measured}:{number}: die {die} is not in {codes}")
-        if code != picked[die][1]:
+        if die not in dies:
+            raise DataError(f"{measured}:{number}: die {die} is not in {last}")
+        if die not in asked:
+            final_code, status = dies[die][:2]
+            raise DataError(f"{measured}:{number}: die {die} is finished in {last} ({status} at code {final_code}), "
+                            f"so it was not to be measured")
+        if code != asked[die]:
             raise DataError(f"{measured}:{number}: die {die} was measured at code {code}, "
-                            f"but {codes} gives it code {picked[die][1]}")
+                            f"but {last} asks for code {asked[die]}")
         current_of[die] = current
-    missing = [die for die in picked if die not in current_of]
+    missing = [die for die in asked if die not in current_of]
     if missing:
-        dies, are = ("dies", "are") if len(missing) > 1 else ("die", "is")
-        raise DataError(f"{codes}: {dies} {some(missing)} {are} not in {measured}")
+        names, are = ("dies", "are") if len(missing) > 1 else ("die", "is")
+        raise DataError(f"{last}: {names} {some(missing)} {are} to be measured but not in {measured}")
+
     rows = []
-    for die, (_, code, status) in picked.items():
-        code, current, status = check(code, current_of[die], status)
-        rows.append((die, code, f"{current * 1e9:.4f}", status))
-    write_csv(final, ["die", "code", "current_nA", "status"], rows)
+    for die, (code, status, current, untrimmed) in dies.items():
+        if die in current_of:
+            code, status, current = advance(untrimmed, code, status, current, current_of[die])
+        rows.append((die, code, status, nano(current), nano(untrimmed)))
+    write_csv(following, ["die", *ROUND_COLUMNS], rows)
+    counts = {status: sum(row[2] == status for row in rows) for status in (RETRY, *FINAL_STATUSES)}
+    print(f"{following}: " + ", ".join(f"{count} {status}" for status, count in counts.items()))
 
 
 COMMANDS = ("pick", "check")
@@ -365,19 +452,21 @@ def main(argv=None):
     picking = commands.add_parser("pick", help="pick the first code of each die from its untrimmed current",
                                   description="Pick the first trim code of each die from its untrimmed current")
     picking.add_argument("untrimmed", help="CSV with header die,current_<unit> (A, mA, uA, nA or pA), at the centre code")
-    picking.add_argument("codes", help="CSV to write: die,code,status")
-    checking = commands.add_parser("check", help="step each die from the current measured at its first code",
-                                   description="Step each die from the current measured at its first code "
-                                               "and give its final code and status")
-    checking.add_argument("codes", help="CSV that pick wrote: die,code,status")
-    checking.add_argument("measured", help="CSV with header die,code,current_<unit>, each die at its first code")
-    checking.add_argument("final", help="CSV to write: die,code,current_nA,status")
+    picking.add_argument("codes", help="round file to write: die,code,status,current_nA,untrimmed_nA")
+    checking = commands.add_parser("check", help="take one round of measurements and give each die's next or final code",
+                                   description="Read the currents measured at the codes a round file asks for, and "
+                                               "write the next round file: a die to measure again has status retry, "
+                                               "a finished one its final code, measured current and status")
+    checking.add_argument("last", help="round file that pick or the last check wrote")
+    checking.add_argument("measured", help="CSV with header die,code,current_<unit>: each die still to be measured, "
+                                           "at the code the round file gives it")
+    checking.add_argument("next", help="round file to write")
     args = parser.parse_args(argv)
     try:
         if args.command == "pick":
             run_pick(args.untrimmed, args.codes)
         else:
-            run_check(args.codes, args.measured, args.final)
+            run_check(args.last, args.measured, args.next)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

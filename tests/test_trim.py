@@ -42,28 +42,6 @@ def test_pins_two_complement():
     assert [trim.units_on(code) for code in (-16, 0, 15)] == [40, 56, 71]
 
 
-def test_procedure_steps_towards_target():
-    # code 4 is picked from the centre reading, but the array runs 1.8 % low above code 3
-    curve = linear_array(100 / 60, {code: -1.8 for code in range(4, 16)})
-    measured = []
-
-    def measure(code):
-        measured.append(code)
-        return curve[code]
-
-    code, current, status = trim.procedure(curve[0], measure)
-    assert (code, status) == (5, "ok")
-    assert measured[:2] == [4, 5]
-    assert abs(current - 100 * NANO) < abs(curve[4] - 100 * NANO)
-
-
-def test_procedure_steps_at_most_twice():
-    curve = linear_array(1.0)
-    calls = []
-    trim.procedure(80 * NANO, lambda code: calls.append(code) or 70 * NANO)
-    assert len(calls) <= 1 + trim.MAX_STEPS
-
-
 def test_lsb_of_ideal_array():
     assert trim.lsb_pct(linear_array(1.0)) == pytest.approx(100 / 40, rel=1e-6)
 
@@ -93,11 +71,14 @@ def test_cover_negative_outside_range():
     assert trim.cover_lsb(linear_array(100 / 36)) == pytest.approx(-4, abs=1e-9)
 
 
+PICKED = [["A01", "4", "ok", "", "93.333"], ["A02", "-6", "ok", "", "112"], ["A03", "15", "above_range", "", "70"]]
+
+
 def test_cli_writes_codes(tmp_path):
     output = tmp_path / "codes.csv"
     assert trim.main(["pick", str(CASES / "trim_dies.csv"), str(output)]) == 0
     rows = list(csv.reader(output.open()))
-    assert rows == [["die", "code", "status"], ["A01", "4", "ok"], ["A02", "-6", "ok"], ["A03", "15", "above_range"]]
+    assert rows == [["die", "code", "status", "current_nA", "untrimmed_nA"], *PICKED]
 
 
 @pytest.mark.parametrize("name", ["trim_non_numeric.csv", "trim_negative.csv", "trim_inf.csv", "trim_nan.csv",
@@ -115,7 +96,7 @@ def names(folder):
 
 def test_earlier_output_is_replaced(tmp_path):
     output = tmp_path / "codes.csv"
-    output.write_text("die,code,status\nZ99,0,ok\n")
+    output.write_text("die,code,status,current_nA,untrimmed_nA\nZ99,0,ok,,100\n")
     assert trim.main(["pick", str(CASES / "trim_dies.csv"), str(output)]) == 0
     assert [row[0] for row in csv.reader(output.open())] == ["die", "A01", "A02", "A03"]
     assert names(tmp_path) == ["codes.csv"]
@@ -197,7 +178,7 @@ def test_byte_order_mark_reads_as_plain(tmp_path):
     assert trim.main(["pick", str(CASES / "trim_dies.csv"), str(plain)]) == 0
     assert trim.main(["pick", str(CASES / "trim_dies_bom.csv"), str(marked)]) == 0
     assert marked.read_bytes() == plain.read_bytes()
-    assert list(csv.reader(marked.open()))[1:] == [["A01", "4", "ok"], ["A02", "-6", "ok"], ["A03", "15", "above_range"]]
+    assert list(csv.reader(marked.open()))[1:] == PICKED
 
 
 def test_other_encoding_fails(tmp_path, capsys):
@@ -217,7 +198,7 @@ def test_impossible_currents_raise(value):
 def test_legacy_form_still_picks(tmp_path):
     output = tmp_path / "codes.csv"
     assert trim.main([str(CASES / "trim_dies.csv"), str(output)]) == 0
-    assert list(csv.reader(output.open()))[1:] == [["A01", "4", "ok"], ["A02", "-6", "ok"], ["A03", "15", "above_range"]]
+    assert list(csv.reader(output.open()))[1:] == PICKED
 
 
 @pytest.mark.parametrize("argv", [[], ["pick"], ["check", "codes.csv", "measured.csv"], ["chek", "a", "b", "c"]])
@@ -230,122 +211,221 @@ def test_usage_errors_exit_non_zero(argv, tmp_path, monkeypatch, capsys):
     assert names(tmp_path) == []
 
 
-# check: each die measured once at its first code; the steps run on currents scaled by the units on
+# procedure: every status from a current measured at the final code
 
-def test_check_known_die():
-    # untrimmed 120 nA: 56 * 100 / 120 - 56 = -9.33, so -9 (47 units)
+def measurements(currents_na):
+    """measure() from currents in nA by code, and the list of codes it was asked for."""
+    asked = []
+
+    def measure(code):
+        asked.append(code)
+        return currents_na[code] * NANO
+    return measure, asked
+
+
+def test_known_die_pick_and_expectation():
+    # untrimmed 120 nA: 56 * 100 / 120 - 56 = -9.33, so -9 with 47 units, expecting 120 * 47 / 56
     assert trim.pick(120 * NANO) == (-9, "ok")
     assert trim.units_on(-9) == 47
-    # 101.5 nA at -9; -10 has 46 units: 101.5 * 46 / 47 = 99.3404 nA, 0.66 nA off instead of 1.5: a step
-    # -11 has 45 units: 101.5 * 45 / 47 = 97.1809 nA, 2.82 nA off: farther, so no second step
-    code, current, status = trim.check(-9, 101.5 * NANO)
-    assert (code, status) == (-10, "pass")
-    assert current == pytest.approx(99.34043 * NANO, rel=1e-6)
+    assert trim.expected(120 * NANO, -9) == pytest.approx(100.714286 * NANO, rel=1e-6)
 
 
-def test_check_and_procedure_share_the_steps():
-    # the procedure run on an ideal array measured at 101.5 nA at -9 ends where check does
-    measure = trim.predict(-9, 101.5 * NANO)
-    assert measure(-11) == pytest.approx(97.18085 * NANO, rel=1e-6)
-    code, current, status = trim.procedure(120 * NANO, measure)
-    assert (code, current, status) == (-10, trim.check(-9, 101.5 * NANO)[1], "ok")
-
-
-@pytest.mark.parametrize("measured_na, code, current_na", [
-    (97.0, 2, 100.46429),    # below: 0 -> 1 (98.732) -> 2 (97 * 58 / 56), both closer
-    (103.0, -2, 99.32143),   # above: 0 -> -1 (101.161) -> -2 (103 * 54 / 56), both closer
-    (100.2, 0, 100.2),       # -1 gives 100.2 * 55 / 56 = 98.411, farther: no step
-    (99.8, 0, 99.8),         # 1 gives 99.8 * 57 / 56 = 101.582, farther: no step
+@pytest.mark.parametrize("currents_na, code, current_na, asked", [
+    # 100.3 at -9; -10 would give 100.3 * 46 / 47 = 98.17 nA, farther: no step
+    ({-9: 100.3}, -9, 100.3, [-9]),
+    # 101.5 at -9; -10 is expected at 99.34 nA, so it is measured: 98.4 is farther, back to -9
+    ({-9: 101.5, -10: 98.4}, -9, 101.5, [-9, -10]),
+    # the same die where -10 measures 99.4 nA: closer, kept; the next step would go back to -9, so none
+    ({-9: 101.5, -10: 99.4}, -10, 99.4, [-9, -10]),
 ])
-def test_check_steps_towards_the_target(measured_na, code, current_na):
-    final = trim.check(0, measured_na * NANO)
-    assert final[0] == code and final[2] == "pass"
-    assert final[1] == pytest.approx(current_na * NANO, rel=1e-6)
+def test_known_die(currents_na, code, current_na, asked):
+    measure, measured = measurements(currents_na)
+    assert trim.procedure(120 * NANO, measure) == (code, current_na * NANO, "pass")
+    assert measured == asked
 
 
-def test_check_stops_after_two_steps():
-    # 92 nA at 0: 1 gives 93.643, 2 gives 95.286 nA, 4.7 % low; a third step (96.929 nA) would pass
-    code, current, status = trim.check(0, 92 * NANO)
-    assert (code, status) == (2, "fail")
-    assert current == pytest.approx(95.28571 * NANO, rel=1e-6)
-    assert trim.final_status(3, 92 * NANO * 59 / 56) == "pass"
-
-
-@pytest.mark.parametrize("start, measured_na, picked, code, current_na, status", [
-    (15, 90.0, "above_range", 15, 90.0, "out_of_range"),      # can't step up from 15
-    (15, 93.0, "ok", 15, 93.0, "out_of_range"),               # at the end though the pick was inside
-    (-16, 106.0, "below_range", -16, 106.0, "out_of_range"),  # can't step down from -16
-    (15, 110.0, "above_range", 13, 106.90141, "out_of_range"),  # steps inside, but the pick was limited
-    (0, 110.0, "ok", -2, 106.07143, "fail"),                  # the same steps after a pick inside the range
+@pytest.mark.parametrize("untrimmed_na, measured_na", [
+    (100.0, 93.0),    # expected 100 nA at 0, 7 nA off where 1.5 LSB is 2.68 nA
+    (100.0, 107.0),
+    (112.0, 103.01),  # expected 100 nA at -6, LSB 2 nA: just over 3 nA off, though inside 4 %
+    (112.0, 96.99),
 ])
-def test_check_out_of_range(start, measured_na, picked, code, current_na, status):
-    final = trim.check(start, measured_na * NANO, picked)
-    assert (final[0], final[2]) == (code, status)
-    assert final[1] == pytest.approx(current_na * NANO, rel=1e-6)
+def test_die_that_does_not_follow_fails_at_its_pick(untrimmed_na, measured_na):
+    code, _ = trim.pick(untrimmed_na * NANO)
+    assert not trim.follows(untrimmed_na * NANO, code, measured_na * NANO)
+    measure, asked = measurements({code: measured_na})
+    assert trim.procedure(untrimmed_na * NANO, measure) == (code, measured_na * NANO, "fail")
+    assert asked == [code]
 
 
-@pytest.mark.parametrize("start, measured_na, picked, code, status", [
-    (-10, 92.0, "ok", -8, "pass"),       # 92 * 48 / 46 = 96.000 nA, the low edge, inclusive
-    (-10, 91.99, "ok", -8, "fail"),      # 95.990 nA
-    (-2, 108.0, "ok", -4, "pass"),       # 108 * 52 / 54 = 104.000 nA, the high edge, inclusive
-    (-2, 108.01, "ok", -4, "fail"),      # 104.010 nA
-    (-16, 104.0, "below_range", -16, "pass"),
-    (-16, 104.01, "below_range", -16, "out_of_range"),
-    (15, 96.0, "above_range", 15, "pass"),
-    (15, 95.99, "above_range", 15, "out_of_range"),
+@pytest.mark.parametrize("measured_na, step", [(103.0, -7), (97.0, -5)])
+def test_one_and_a_half_lsb_still_follows(measured_na, step):
+    # exactly 3 nA off the expected 100 nA: follows, and the units on predict a closer step
+    assert trim.pick(112 * NANO) == (-6, "ok")
+    assert trim.follows(112 * NANO, -6, measured_na * NANO)
+    assert trim.advance(112 * NANO, -6, "ok", None, measured_na * NANO) == (step, "retry", measured_na * NANO)
+
+
+def test_procedure_steps_towards_target():
+    # code 4 is picked from the centre reading, but the array runs 1.8 % low above code 3
+    curve = linear_array(100 / 60, {code: -1.8 for code in range(4, 16)})
+    asked = []
+
+    def measure(code):
+        asked.append(code)
+        return curve[code]
+
+    code, current, status = trim.procedure(curve[0], measure)
+    assert (code, current, status) == (5, curve[5], "pass")
+    assert current == pytest.approx(99.83667 * NANO, rel=1e-6)
+    assert asked == [4, 5]
+
+
+def test_steps_stop_after_two():
+    # 97.5, 98.0 and 98.5 nA at 0, 1 and 2: a third step (98.5 * 59 / 58 = 100.20 nA) would come closer
+    measure, asked = measurements({0: 97.5, 1: 98.0, 2: 98.5})
+    assert trim.procedure(100 * NANO, measure) == (2, 98.5 * NANO, "pass")
+    assert asked == [0, 1, 2]
+    assert trim.next_step(2, 98.5 * NANO, 0) is None
+    assert trim.next_step(2, 98.5 * NANO, 1) == 3
+
+
+@pytest.mark.parametrize("untrimmed_na, currents_na, code, current_na, status", [
+    # 98.5 at 0 predicts 100.26 at 1, which measures 101.8: farther, back to 0
+    (100.0, {0: 98.5, 1: 101.8}, 0, 98.5, "pass"),
+    # the step overshoots past 100 nA but comes closer: kept
+    (100.0, {0: 98.5, 1: 100.9}, 1, 100.9, "pass"),
+    # the 4 % edge, judged on the current measured at the code gone back to
+    (138.0, {-15: 104.0, -16: 95.9}, -15, 104.0, "pass"),
+    (138.0, {-15: 104.01, -16: 95.9}, -15, 104.01, "fail"),
+    (135.0, {-15: 96.0, -14: 104.2}, -15, 96.0, "pass"),
+    (135.0, {-15: 95.99, -14: 104.2}, -15, 95.99, "fail"),
 ])
-def test_check_four_percent_edge(start, measured_na, picked, code, status):
-    assert trim.check(start, measured_na * NANO, picked)[0::2] == (code, status)
+def test_overshooting_step(untrimmed_na, currents_na, code, current_na, status):
+    measure, asked = measurements(currents_na)
+    assert trim.procedure(untrimmed_na * NANO, measure) == (code, current_na * NANO, status)
+    assert asked == list(currents_na)
 
 
-FINAL = [["die", "code", "current_nA", "status"],
-         ["K01", "-10", "99.3404", "pass"],
-         ["K02", "2", "100.4643", "pass"],
-         ["K03", "2", "95.2857", "fail"],
-         ["K04", "15", "90.0000", "out_of_range"],
-         ["K05", "-16", "106.0000", "out_of_range"],
-         ["K06", "-8", "96.0000", "pass"],
-         ["K07", "-8", "95.9896", "fail"],
-         ["K08", "-4", "104.0000", "pass"],
-         ["K09", "13", "106.9014", "out_of_range"],
-         ["K10", "-16", "104.0000", "pass"],
-         ["K11", "0", "100.2000", "pass"],
-         ["K12", "-4", "104.0096", "fail"],
-         ["K13", "15", "93.0000", "out_of_range"]]
+@pytest.mark.parametrize("code, current_na, picked, status", [
+    (0, 104.0, "ok", "pass"), (0, 104.01, "ok", "fail"), (0, 96.0, "ok", "pass"), (0, 95.99, "ok", "fail"),
+    (-16, 104.01, "ok", "out_of_range"), (15, 95.99, "ok", "out_of_range"),
+    (-15, 95.0, "below_range", "out_of_range"), (14, 105.0, "above_range", "out_of_range"),
+])
+def test_final_status(code, current_na, picked, status):
+    assert trim.final_status(code, current_na * NANO, picked) == status
 
 
-def test_pick_writes_the_codes_that_check_reads(tmp_path):
-    output = tmp_path / "codes.csv"
+@pytest.mark.parametrize("untrimmed_na, currents_na, code, current_na, status", [
+    (70.0, {15: 90.0}, 15, 90.0, "out_of_range"),      # above_range; can't step up from 15
+    (150.0, {-16: 106.0}, -16, 106.0, "out_of_range"),  # below_range; can't step down from -16
+    (141.5, {-16: 104.5}, -16, 104.5, "out_of_range"),  # picked inside the range at -16, 4.5 % high
+    (141.5, {-16: 104.0}, -16, 104.0, "pass"),
+    (142.0, {-16: 98.0, -15: 100.5}, -15, 100.5, "pass"),  # below_range, but low enough to step inside
+])
+def test_out_of_range(untrimmed_na, currents_na, code, current_na, status):
+    measure, asked = measurements(currents_na)
+    assert trim.procedure(untrimmed_na * NANO, measure) == (code, current_na * NANO, status)
+    assert asked == list(currents_na)
+
+
+@pytest.mark.parametrize("code, status, current_na, message", [
+    (-9, "pass", 101.5, "status pass is final"),
+    (-8, "ok", None, "code -8 ok is not what pick gives for 120 nA (-9 ok)"),
+    (-9, "ok", 101.5, "its current must be empty"),
+    (-8, "retry", 101.5, "retry at code -8 is not a step towards 100 nA from 101.5 nA"),
+    (-12, "retry", 101.5, "within 2 codes of the pick (-9)"),
+    (-10, "retry", None, "status retry needs the current measured"),
+    (-9, "done", None, "status 'done' is not one that pick or check writes"),
+])
+def test_advance_refuses_a_state_it_could_not_reach(code, status, current_na, message):
+    current = None if current_na is None else current_na * NANO
+    with pytest.raises(DataError, match=message.replace("(", r"\(").replace(")", r"\)")):
+        trim.advance(120 * NANO, code, status, current, 100 * NANO)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.015e-7, float("nan"), 101.5])
+def test_advance_refuses_impossible_measurements(value):
+    with pytest.raises(DataError):
+        trim.advance(120 * NANO, -9, "ok", None, value)
+
+
+# check: one command a measurement round
+
+ROUNDS = [("trim_check_round0.csv", "trim_check_measured.csv", "trim_check_round1.csv"),
+          ("trim_check_round1.csv", "trim_check_measured1.csv", "trim_check_round2.csv"),
+          ("trim_check_round2.csv", "trim_check_measured2.csv", "trim_check_round3.csv")]
+
+
+def rows_of(path):
+    return list(csv.reader(path.open(encoding="utf-8-sig")))
+
+
+def test_pick_writes_the_first_round(tmp_path):
+    output = tmp_path / "round0.csv"
     assert trim.main(["pick", str(CASES / "trim_check_untrimmed.csv"), str(output)]) == 0
-    assert output.read_bytes() == (CASES / "trim_check_codes.csv").read_bytes().replace(b"\n", b"\r\n")
+    assert output.read_bytes() == (CASES / "trim_check_round0.csv").read_bytes().replace(b"\n", b"\r\n")
 
 
-@pytest.mark.parametrize("measured", ["trim_check_measured.csv", "trim_check_measured_uA.csv"])
-def test_check_writes_final(measured, tmp_path):
-    output = tmp_path / "final.csv"
-    assert trim.main(["check", str(CASES / "trim_check_codes.csv"), str(CASES / measured), str(output)]) == 0
-    assert list(csv.reader(output.open())) == FINAL
-    assert names(tmp_path) == ["final.csv"]
+@pytest.mark.parametrize("last, measured, following", ROUNDS)
+def test_check_writes_the_next_round(last, measured, following, tmp_path, capsys):
+    output = tmp_path / "next.csv"
+    assert trim.main(["check", str(CASES / last), str(CASES / measured), str(output)]) == 0
+    assert rows_of(output) == rows_of(CASES / following)
+    assert names(tmp_path) == ["next.csv"]
+    counts = {status: sum(row[2] == status for row in rows_of(output)) for status in ("retry", "pass", "fail", "out_of_range")}
+    assert capsys.readouterr().out == f"{output}: " + ", ".join(f"{count} {status}" for status, count in counts.items()) + "\n"
 
 
-def test_earlier_final_is_replaced(tmp_path):
-    output = tmp_path / "final.csv"
-    output.write_text("die,code,current_nA,status\nZ99,0,100.0,pass\n")
-    assert trim.main(["check", str(CASES / "trim_check_codes.csv"), str(CASES / "trim_check_measured.csv"),
+def test_other_unit_and_byte_order_mark_give_the_same_round(tmp_path):
+    output = tmp_path / "round1.csv"
+    assert (CASES / "trim_check_measured_uA.csv").read_bytes().startswith(codecs.BOM_UTF8)
+    assert trim.main(["check", str(CASES / "trim_check_round0.csv"), str(CASES / "trim_check_measured_uA.csv"),
                       str(output)]) == 0
-    assert list(csv.reader(output.open())) == FINAL
-    assert names(tmp_path) == ["final.csv"]
+    assert rows_of(output) == rows_of(CASES / "trim_check_round1.csv")
 
 
-@pytest.mark.parametrize("codes, measured, message", [
-    ("trim_check_codes_header.csv", None, "trim_check_codes_header.csv: header must be 'die,code,status', found 'die,code'"),
-    ("trim_check_codes_status.csv", None, ":2: die K01: status 'pass' is not one that pick writes (ok, below_range, above_range)"),
-    ("trim_check_codes_status_code.csv", None, ":2: die K01: status below_range goes with code -16 only, found -9"),
-    ("trim_check_codes_outside.csv", None, ":2: die K01: code 16 is outside -16..15"),
-    ("trim_check_codes_fraction.csv", None, ":2: die K01: code '-9.5' is not an integer"),
-    ("trim_check_codes_text.csv", None, ":2: die K01: code 'abc' is not an integer"),
-    ("trim_check_codes_repeated_die.csv", None, ":4: die K01 is listed again (first on line 2)"),
-    ("trim_check_codes_extra_die.csv", None, "trim_check_codes_extra_die.csv: die K14 is not in "),
+def test_rounds_end_where_the_procedure_does():
+    measured = {}
+    for name in ("trim_check_measured.csv", "trim_check_measured1.csv", "trim_check_measured2.csv"):
+        for _, die, code, current in trim.read_measured(CASES / name):
+            measured[(die, code)] = current
+    untrimmed = dict(trim.read_currents(CASES / "trim_check_untrimmed.csv"))
+    final = {die: (code, current, status) for _, die, code, status, current, _ in trim.read_round(CASES / "trim_check_round3.csv")}
+    assert sorted(final) == sorted(untrimmed)
+    for die, current in untrimmed.items():
+        assert trim.procedure(current, lambda code: measured[(die, code)]) == final[die]
+
+
+def test_earlier_round_is_replaced(tmp_path):
+    output = tmp_path / "round1.csv"
+    output.write_text("die,code,status,current_nA,untrimmed_nA\nZ99,0,pass,100,100\n")
+    assert trim.main(["check", str(CASES / "trim_check_round0.csv"), str(CASES / "trim_check_measured.csv"),
+                      str(output)]) == 0
+    assert rows_of(output) == rows_of(CASES / "trim_check_round1.csv")
+    assert names(tmp_path) == ["round1.csv"]
+
+
+@pytest.mark.parametrize("last, measured, message", [
+    ("trim_check_round_header.csv", None, "trim_check_round_header.csv: header must be "
+     "'die,code,status,current_nA,untrimmed_nA', found 'die,code,status'"),
+    ("trim_check_round_status.csv", None, ":2: die K01: status 'passed' is not one that pick or check writes "
+     "(ok, below_range, above_range, retry, pass, fail, out_of_range)"),
+    ("trim_check_round_status_code.csv", None, ":2: die K01: status below_range goes with code -16 only, found -9"),
+    ("trim_check_round_outside.csv", None, ":2: die K01: code 16 is outside -16..15"),
+    ("trim_check_round_fraction.csv", None, ":2: die K01: code '-9.5' is not an integer"),
+    ("trim_check_round_text.csv", None, ":2: die K01: code 'abc' is not an integer"),
+    ("trim_check_round_repeated_die.csv", None, ":4: die K01 is listed again (first on line 2)"),
+    ("trim_check_round_extra_die.csv", None, "trim_check_round_extra_die.csv: die K15 is to be measured but not in "),
+    ("trim_check_round_not_picked.csv", None, ":2: die K01: code -8 ok is not what pick gives for 120 nA (-9 ok)"),
+    ("trim_check_round_early_current.csv", None, ":2: die K01: status ok comes before any measurement, so its current must be empty"),
+    ("trim_check_round_wrong_way.csv", None, ":2: die K01: retry at code -8 is not a step towards 100 nA from 101.5 nA"),
+    ("trim_check_round_third_step.csv", None, ":2: die K01: retry at code -12 is not a step towards 100 nA"),
+    ("trim_check_round_retry_no_current.csv", None, ":2: die K01: status retry needs the current measured"),
+    ("trim_check_round_final_no_current.csv", None, ":2: die K01: status pass needs the current measured"),
+    ("trim_check_round_no_untrimmed.csv", None, ":2: die K01: current '' is not a number"),
+    ("trim_check_round_untrimmed_unit.csv", None, ":2: die K01: current 1.2e-10 A is outside 30 to 300 nA"),
+    ("trim_check_round3.csv", None, "trim_check_round3.csv: every die is finished, so nothing was to be measured"),
     (None, "trim_check_measured_header.csv",
      "trim_check_measured_header.csv: header must be 'die,code,current_<unit>', found 'die,current_nA'"),
     (None, "trim_check_measured_no_unit.csv", "header must be 'die,code,current_<unit>', found 'die,code,current'"),
@@ -357,59 +437,73 @@ def test_earlier_final_is_replaced(tmp_path):
     (None, "trim_check_measured_negative.csv", ":2: die K01: current -1.015e-07 A is not positive"),
     (None, "trim_check_measured_non_numeric.csv", ":2: die K01: current 'abc' is not a number"),
     (None, "trim_check_measured_repeated_die.csv", ":4: die K01 is listed again (first on line 2)"),
-    (None, "trim_check_measured_extra_die.csv", ":15: die K14 is not in "),
+    (None, "trim_check_measured_extra_die.csv", ":16: die K15 is not in "),
     (None, "trim_check_measured_other_code.csv", ":2: die K01 was measured at code -10, but "),
     (None, "trim_check_measured_outside.csv", ":2: die K01: code -17 is outside -16..15"),
     (None, "trim_check_measured_fraction.csv", ":2: die K01: code '-9.5' is not an integer"),
-    ("no_such_codes.csv", None, "no_such_codes.csv: can't read (No such file or directory)"),
+    (None, "trim_check_measured1.csv", "trim_check_round0.csv asks for code -9"),
+    ("trim_check_round1.csv", "trim_check_measured1_other_code.csv",
+     ":2: die K01 was measured at code -9, but "),
+    ("trim_check_round1.csv", "trim_check_measured1_finished_die.csv",
+     ":10: die K02 is finished in "),
+    ("trim_check_round1.csv", "trim_check_measured1_missing_die.csv",
+     "trim_check_round1.csv: die K14 is to be measured but not in "),
+    ("trim_check_round1.csv", "trim_check_measured.csv", ":2: die K01 was measured at code -9, but "),
+    ("no_such_round.csv", None, "no_such_round.csv: can't read (No such file or directory)"),
     (None, "no_such_measured.csv", "no_such_measured.csv: can't read (No such file or directory)"),
 ])
-def test_check_refuses_and_writes_nothing(codes, measured, message, tmp_path, capsys):
-    codes = CASES / (codes or "trim_check_codes.csv")
+def test_check_refuses_and_writes_nothing(last, measured, message, tmp_path, capsys):
+    last = CASES / (last or "trim_check_round0.csv")
     measured = CASES / (measured or "trim_check_measured.csv")
-    output = tmp_path / "final.csv"
-    assert trim.main(["check", str(codes), str(measured), str(output)]) == 2
-    error = capsys.readouterr().err
+    output = tmp_path / "next.csv"
+    assert trim.main(["check", str(last), str(measured), str(output)]) == 2
+    out, error = capsys.readouterr()
     assert error.startswith("error: ") and error.count("\n") == 1
     assert message in error
-    assert not output.exists()
+    assert out == ""
     assert names(tmp_path) == []
 
 
 def test_check_other_code_names_both(capsys, tmp_path):
-    assert trim.main(["check", str(CASES / "trim_check_codes.csv"), str(CASES / "trim_check_measured_other_code.csv"),
-                      str(tmp_path / "final.csv")]) == 2
+    assert trim.main(["check", str(CASES / "trim_check_round1.csv"), str(CASES / "trim_check_measured1_other_code.csv"),
+                      str(tmp_path / "round2.csv")]) == 2
     error = capsys.readouterr().err
-    assert "trim_check_measured_other_code.csv:2: die K01 was measured at code -10, but " in error
-    assert "trim_check_codes.csv gives it code -9" in error
+    assert "trim_check_measured1_other_code.csv:2: die K01 was measured at code -9, but " in error
+    assert "trim_check_round1.csv asks for code -10" in error
 
 
-@pytest.mark.parametrize("output, holds", [("codes.csv", "picked codes"), ("measured.csv", "measured currents"),
-                                           ("./x/../codes.csv", "picked codes"), ("hard_link.csv", "measured currents")])
-def test_final_on_an_input_fails(output, holds, tmp_path, monkeypatch, capsys):
-    codes, measured = tmp_path / "codes.csv", tmp_path / "measured.csv"
-    codes.write_bytes((CASES / "trim_check_codes.csv").read_bytes())
+def test_finished_die_names_its_status(capsys, tmp_path):
+    assert trim.main(["check", str(CASES / "trim_check_round1.csv"), str(CASES / "trim_check_measured1_finished_die.csv"),
+                      str(tmp_path / "round2.csv")]) == 2
+    assert "(pass at code -9), so it was not to be measured" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("output, holds", [("round.csv", "round file"), ("measured.csv", "measured currents"),
+                                           ("./x/../round.csv", "round file"), ("hard_link.csv", "measured currents")])
+def test_next_round_on_an_input_fails(output, holds, tmp_path, monkeypatch, capsys):
+    last, measured = tmp_path / "round.csv", tmp_path / "measured.csv"
+    last.write_bytes((CASES / "trim_check_round0.csv").read_bytes())
     measured.write_bytes((CASES / "trim_check_measured.csv").read_bytes())
     os.link(measured, tmp_path / "hard_link.csv")
     (tmp_path / "x").mkdir()
     monkeypatch.chdir(tmp_path)
-    assert trim.main(["check", "codes.csv", "measured.csv", output]) == 2
+    assert trim.main(["check", "round.csv", "measured.csv", output]) == 2
     error = capsys.readouterr().err
     assert f"error: {output}: is the input file " in error
     assert f"so it would overwrite the {holds}" in error
-    assert codes.read_bytes() == (CASES / "trim_check_codes.csv").read_bytes()
+    assert last.read_bytes() == (CASES / "trim_check_round0.csv").read_bytes()
     assert measured.read_bytes() == (CASES / "trim_check_measured.csv").read_bytes()
-    assert names(tmp_path) == ["codes.csv", "hard_link.csv", "measured.csv", "x"]
+    assert names(tmp_path) == ["hard_link.csv", "measured.csv", "round.csv", "x"]
 
 
-@pytest.mark.parametrize("output, message", [("absent/final.csv", "does not exist"), ("final", "is a folder"),
-                                             ("notes.txt/final.csv", "is not a folder")])
-def test_final_in_a_bad_place_fails(output, message, tmp_path, monkeypatch, capsys):
-    (tmp_path / "final").mkdir()
+@pytest.mark.parametrize("output, message", [("absent/next.csv", "does not exist"), ("next", "is a folder"),
+                                             ("notes.txt/next.csv", "is not a folder")])
+def test_next_round_in_a_bad_place_fails(output, message, tmp_path, monkeypatch, capsys):
+    (tmp_path / "next").mkdir()
     (tmp_path / "notes.txt").write_text("")
     monkeypatch.chdir(tmp_path)
-    assert trim.main(["check", str(CASES / "trim_check_codes.csv"), str(CASES / "trim_check_measured.csv"),
+    assert trim.main(["check", str(CASES / "trim_check_round0.csv"), str(CASES / "trim_check_measured.csv"),
                       output]) == 2
     assert message in capsys.readouterr().err
-    assert names(tmp_path) == ["final", "notes.txt"]
-    assert names(tmp_path / "final") == []
+    assert names(tmp_path) == ["next", "notes.txt"]
+    assert names(tmp_path / "next") == []
