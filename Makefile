@@ -86,7 +86,7 @@ model-sweeps: setup netlists layout extracted
 
 # the datasheet's plots and electrical table, from a sign-off run and the model sweeps
 datasheet: setup
-	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) -m pietrim.datasheet --signoff $(SIGNOFF_OUT) --sweeps build/model/sweeps --run "$(RUN)" --model-run "$(MODEL_RUN)" --doc doc
+	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) -m pietrim.datasheet --signoff $(SIGNOFF_OUT) --sweeps build/model/sweeps --run "$(RUN)" --model-run "$(MODEL_RUN)" --doc doc --readme README.md
 
 test: pytest signoff
 

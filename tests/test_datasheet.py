@@ -184,3 +184,47 @@ def test_missing_datasheet_fails(tmp_path):
     (tree / "doc" / "datasheet.md").unlink()
     assert run(tree) != 0
     assert not any((tree / "doc").iterdir())
+
+
+# ---- main results for the README ----------------------------------------------------
+
+def row_of(values, low=None, high=None, name="row", unit="%"):
+    return datasheet.Row(name=name, about="About", figure="bench.figure", unit=unit, low=low, high=high,
+                         view="extracted", values=[(value, "tt", None) for value in values])
+
+
+@pytest.mark.parametrize("values, low, high, expected", [
+    ([-2.7, 0.1, 2.5], -4.0, 4.0, -2.7),
+    ([2.5, 0.1, -2.7], -4.0, 4.0, -2.7),
+    ([42.0, 65.9, 49.0], None, 100.0, 65.9),
+    ([97.0, 78.3, 100.0], 80.0, None, 78.3),
+    ([100.0, 78.3, 97.0], 80.0, None, 78.3),
+    ([1.0, 6.0], None, 5.0, 6.0),
+])
+def test_worst_value_is_the_one_nearest_its_limit(values, low, high, expected):
+    assert datasheet.worst(row_of(values, low, high)) == expected
+
+
+def test_worst_needs_a_limit():
+    with pytest.raises(DataError):
+        datasheet.worst(row_of([1.0, 2.0]))
+
+
+def test_results_table_lists_the_named_rows_in_order():
+    rows = [row_of([0.4, 0.9], high=5.0, name="line_reg", unit="%/V"),
+            row_of([-2.7, 2.5], -4.0, 4.0, name="iout_trim")]
+    table = datasheet.results_markdown(rows, "CI run at 1234abc", names=["iout_trim", "line_reg"])
+    lines = table.splitlines()
+    assert lines[2] == "| iout_trim: About | -2.7 % | -4 to 4 % | extracted | CI run at 1234abc |"
+    assert lines[3].startswith("| line_reg: About | 0.9 %/V | at most 5 %/V |")
+    with pytest.raises(DataError, match="drift"):
+        datasheet.results_markdown(rows, "run", names=["iout_trim", "drift"])
+
+
+def test_results_table_goes_between_its_own_markers():
+    page = (f"# Pietrim\n\n{datasheet.RESULTS_START_MARK}\nold\n{datasheet.RESULTS_END_MARK}\n\n"
+            f"{datasheet.START_MARK}\nkept\n{datasheet.END_MARK}\n")
+    text = datasheet.replace_table(page, "| new |", datasheet.RESULTS_START_MARK, datasheet.RESULTS_END_MARK)
+    assert "| new |" in text and "old" not in text and "kept" in text
+    with pytest.raises(DataError):
+        datasheet.replace_table("no markers\n", "| new |", datasheet.RESULTS_START_MARK, datasheet.RESULTS_END_MARK)
