@@ -64,7 +64,12 @@ the wells bench now counts any such well that has no diode.
 
 We then took pq's coupling off ground. pq's route between blocks now runs between vdd lines,
 as tref's and py's do, which brought the same run to 76.7 % with rdy never low after a 10 us
-step. Inside the drawn core pq has only 1 fF to vss. Moving M3 into the vdd well would remove
+step. The diode then stalled the drift bench's 0 C deck at tt 6.9 us into the supply ramp
+('timestep too small' in the diode's series resistance), so the junction now stands as a plain
+33 fF capacitor, the diode's largest value over the bias pq sees in operation (26 to 33 fF from
+1.2 to 3.0 V, 0 to 70 C, and no leakage above the simulator's gmin). With it the drift deck runs
+and reads as before the junction (-9.15 and +5.34 %), and the 1 us steps at slow_cold read
+75.6 %. Inside the drawn core pq has only 1 fF to vss. Moving M3 into the vdd well would remove
 the junction, but the body effect on M3 raised the untrimmed output at tt from 103.1 to 135.2 nA
 and cut the saturation margin at slow_cold from 354 to 170 mV (schematics, M3's bulk tied to
 vdd, `signoff sim ... top --corner tt --schematic` and `headroom --corner slow_cold
