@@ -140,19 +140,20 @@ The Python package `pietrim` holds what the benches and production need:
 - `crossings` counts the crossings of a broken-loop sweep with the unit-slope line, a point on
   the line at either end of the sweep included, takes the operating crossing as the highest
   stable one, fits its slope over ±10 mV and finds the gap.
-- `trim` is the production trim procedure. `python3 -m pietrim.trim pick untrimmed.csv codes.csv`
-  reads each die's untrimmed current at the centre code (`die,current_nA`; the header names the
-  unit, A to pA, with or without a byte-order mark), picks s = round-half-up(56 · 100 nA / I - 56)
-  limited to -16..15, and writes `die,code,status` with status ok, below_range or above_range.
-  `python3 -m pietrim.trim check codes.csv measured.csv final.csv` reads the current measured on
-  each die at its picked code (`die,code,current_nA`), predicts the neighbouring codes' currents
-  from the units on, steps by one towards 100 nA at most twice while a step comes closer, and
-  writes `die,code,current_nA,status`: pass within 4 % (the edge included), out_of_range at -16
-  or 15 or after a limited pick, fail otherwise. A current that is not finite, not positive or
-  outside 30 to 300 nA, a die listed twice or in only one of the two files, a code outside
-  -16..15 or other than the picked one, a status that pick does not write, or an output that is
-  an input, a folder or in a folder that is not there stops either command, and nothing is
-  written. The old form `python3 -m pietrim.trim dies.csv codes.csv` still runs pick.
+- `trim` is the production trim procedure, in measured rounds. `python3 -m pietrim.trim pick
+  untrimmed.csv round0.csv` reads each die's untrimmed current at the centre code
+  (`die,current_nA`; the header names the unit, A to pA, with or without a byte-order mark), picks
+  s = round-half-up(56 · 100 nA / I - 56) limited to -16..15, and writes the first round file
+  `die,code,status,current_nA,untrimmed_nA`. `python3 -m pietrim.trim check roundN.csv
+  measuredN.csv roundN+1.csv` reads the currents measured at the codes that the round asks for
+  (`die,code,current_nA`) and writes the next round: retry with the next code, or the final code
+  with the current measured there and pass (within 4 %), out_of_range or fail. A die more than
+  1.5 LSB from what its pick expected fails, and a step that measures no closer is undone. A
+  current that is not finite, not positive or outside 30 to 300 nA, a die listed twice, missing or
+  extra, a code other than the one asked for, a row that pick or check would not write, or an
+  output that is an input, a folder or in a folder that is not there stops either command, and
+  nothing is written. The datasheet shows a session. The trim, drift and model benches run the
+  same functions on the transistors' code sweep.
 - `headroom` reads ngspice's device listing and the netlist that ran, and returns the least
   VDS - VDSsat, choosing devices by their connections so that it works on extracted cells.
 - `startup` reads the start-up and supply-step transients: settle_us, ready_us, ready_min_pct,

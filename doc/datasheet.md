@@ -170,27 +170,80 @@ zero-current equilibrium remains.
 
 ## Trim procedure
 
-The trim is done once at production test, at 27 C and 3.3 V, on the mean of the four outputs.
+The trim is done once at production test, at 27 C and 3.3 V, on the mean of the four outputs,
+and every status comes from a current measured at the die's final code. The tester and
+`python3 -m pietrim.trim` pass round files (`die,code,status,current_nA,untrimmed_nA`) back and
+forth.
 
-1. Measure the untrimmed current I0 with all pins low.
-2. `python3 -m pietrim.trim pick untrimmed.csv codes.csv` picks
+1. Measure the untrimmed current I0 of each die with all pins low.
+2. `python3 -m pietrim.trim pick untrimmed.csv round0.csv` picks
    s = round-half-up(56 · 100 nA / I0 - 56), limited to -16..15.
-3. Load each die's code and measure the current again.
-4. `python3 -m pietrim.trim check codes.csv measured.csv final.csv` steps each die by one code
-   at most twice towards 100 nA, predicting the neighbouring codes from the units on, and writes
-   the final code with a status: pass within 4 %, out_of_range at an end of the code range,
-   fail otherwise.
+3. Load each die's code from the round file, measure, and run
+   `python3 -m pietrim.trim check round0.csv measured0.csv round1.csv`.
+4. While the new round file holds dies with status retry, load those codes, measure those dies
+   only, and run check on that file. There are at most three rounds.
 
-The input files name their unit in the header (`die,current_nA`, or A, mA, uA, pA), and the
-measured file also gives the code loaded (`die,code,current_nA`). A current outside 30 to
-300 nA, a die missing from one file, a code that is not the one picked, or an output path that
-would overwrite an input stops the command before anything is written.
+At its picked code a die should give I0 · units(s)/56. A die more than 1.5 LSB (1.5 · I0/56)
+away from that does not follow its trim, as a stuck switch or a leaky dump would make it, and
+fails at once. Otherwise check asks for one step towards 100 nA when the units on predict a
+closer current, and after a step that measured closer it may ask for a second one in the same
+direction. A step that measures no closer is undone, and the die keeps the code before it with
+the current measured there.
 
 | status | meaning |
 |---|---|
-| pass | the current expected at the final code is within 4 % of 100 nA |
-| out_of_range | the die needs a code beyond -16..15 |
-| fail | the die did not follow the current its pick expected; reject it |
+| ok, below_range, above_range | written by pick: measure at code |
+| retry | measure at code, one step from the code before |
+| pass | the current measured at code is within 4 % of 100 nA, the edge included |
+| out_of_range | outside 4 % at -16 or 15, or after a pick limited to the range |
+| fail | the die does not follow its trim, or is outside 4 % inside the range; reject it |
+
+In a round file current_nA is empty after pick. On a retry row it is the current measured in
+the last round, one code back, and on a final row the current measured at code. A session with
+four dies:
+
+```
+$ cat untrimmed.csv
+die,current_nA
+W07,120.0
+W08,100.0
+W09,97.3
+W10,70.0
+$ python3 -m pietrim.trim pick untrimmed.csv round0.csv
+$ cat round0.csv
+die,code,status,current_nA,untrimmed_nA
+W07,-9,ok,,120
+W08,0,ok,,100
+W09,2,ok,,97.3
+W10,15,above_range,,70
+$ cat measured0.csv
+die,code,current_nA
+W07,-9,101.5
+W08,0,93.0
+W09,2,100.1
+W10,15,89.6
+$ python3 -m pietrim.trim check round0.csv measured0.csv round1.csv
+round1.csv: 1 retry, 1 pass, 1 fail, 1 out_of_range
+$ cat round1.csv
+die,code,status,current_nA,untrimmed_nA
+W07,-10,retry,101.5,120
+W08,0,fail,93,100
+W09,2,pass,100.1,97.3
+W10,15,out_of_range,89.6,70
+$ cat measured1.csv
+die,code,current_nA
+W07,-10,99.4
+$ python3 -m pietrim.trim check round1.csv measured1.csv round2.csv
+round2.csv: 0 retry, 2 pass, 1 fail, 1 out_of_range
+```
+
+W08 gives 93 nA where its pick expects 100 nA, and 1.5 LSB is 2.7 nA, so it fails. W07's step
+to -10 measured closer, and it passes there. The input files name their unit in the header
+(`die,current_nA`, or A, mA, uA, pA). A current outside 30 to 300 nA, a die missing from a file
+or measured at a code that the round did not ask for, a row that pick or check would not have
+written, or an output path that would overwrite an input stops the command before anything is
+written. The sign-off's trim, drift and model benches run the same functions on the code sweep
+of the transistors, so the rows after trim judge this procedure.
 
 ## Behavioural model
 
