@@ -1,10 +1,17 @@
 // Pietrim: trimmed 100 nA bias macro, behavioural view for system simulation
 //
-// Each output sources I = Iu(T, VDD) * units(s) / units(0) * x, where Iu is the untrimmed
-// current at the centre code, units(s) the array's units on at code s, and x the start-up
-// state, which rises first-order once the supply passes vmin. rdy goes to vdd when x
-// passes the share of final at which the transistors' flag asserts. Continuous-time only,
-// so OpenVAF compiles it correctly: tanh edges, no cross, timer or transition.
+// Each output sources I = Iu(T, VDD) * units(s) / units(0) * x * tanh((VDD - Vout) / vsat),
+// where Iu is the untrimmed current at the centre code, units(s) the array's units on at code
+// s, and x the start-up state. The start node integrates the supply above vstart until the
+// core runs, then x follows the reference's slew: a delay of tslew, then an edge of time
+// constant tedge. rdy follows, tready late, the condition that x has passed a share of final
+// and the supply is above vrdy. Continuous-time only, so OpenVAF compiles it correctly: tanh
+// edges and ddt, no cross, timer or transition.
+//
+// The output level is fitted over 2.2 to 3.6 V and 0 to 70 C, and vsat on outputs 20 to
+// 100 mV under vdd. Below vrdy, while rdy is low, the level is that fit extrapolated, and the
+// transistors' can lie well above it, most at slow and cold. The start-up parameters are
+// fitted at one temperature, and the start node's reset after a supply loss is not fitted.
 
 `include "disciplines.vams"
 
@@ -13,7 +20,7 @@ module pietrim(vdd, vss, trim0, trim1, trim2, trim3, trim4, iout0, iout1, iout2,
     input trim0, trim1, trim2, trim3, trim4;
     output rdy;
     electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, iout0, iout1, iout2, iout3, rdy;
-    electrical state;
+    electrical start, share, lag;
 
     // untrimmed output at 27 C, 3.3 V, and its temperature and supply coefficients
     parameter real i0 = 100e-9 from (0:inf);
@@ -30,20 +37,27 @@ module pietrim(vdd, vss, trim0, trim1, trim2, trim3, trim4, iout0, iout1, iout2,
     parameter real w3 = 8 from [0:inf);
     parameter real w4 = 16 from [0:inf);
 
-    // start-up, ready flag and supply current
-    parameter real vmin = 2.0 from (0:inf);
-    parameter real tau = 20e-6 from (0:inf);
-    parameter real ready = 0.95 from (0:1);
+    // start-up: the core runs once the supply above vstart has integrated to kstart (V s),
+    // and the outputs reach half of final tslew later, on an edge of time constant tedge
+    parameter real vstart = 1.0 from (0:inf);
+    parameter real kstart = 40e-6 from (0:inf);
+    parameter real tslew = 25e-6 from (0:inf);
+    parameter real tedge = 1.5e-6 from (0:inf);
+
+    // ready flag: share of final and least supply at which it asserts, and its delay; supply current
+    parameter real ready = 0.98 from (0:1);
+    parameter real vrdy = 1.4 from [0:inf);
+    parameter real tready = 2e-6 from (0:inf);
     parameter real iq = 0.5e-6 from [0:inf);
 
     // pin behaviour: logic edge width, output compliance, flag driver
     parameter real vedge = 0.02 from (0:inf);
-    parameter real vsat = 0.2 from (0:inf);
+    parameter real vsat = 0.065 from (0:inf);
     parameter real rflag = 10e3 from (0:inf);
 
     real supply, dt, dv, iu;
     real b0, b1, b2, b3, b4, active, centre;
-    real on, x, iout, flag;
+    real rise, fall, core, x, seed, iout, settled, flag;
 
     analog begin
         supply = V(vdd, vss);
@@ -62,11 +76,20 @@ module pietrim(vdd, vss, trim0, trim1, trim2, trim3, trim4, iout0, iout1, iout2,
         active = nbase + w0 * b0 + w1 * b1 + w2 * b2 + w3 * b3 + w4 * (1 - b4);
         centre = nbase + w4;
 
-        // start-up: tau * dx/dt + x = on
-        on = 0.5 * (1 + tanh((supply - vmin) / vedge));
-        I(state) <+ V(state) - on;
-        I(state) <+ ddt(tau * V(state));
-        x = V(state);
+        // start node, smooth max(supply - vstart, 0) and its mirror: it fills towards 2 while
+        // the supply is above vstart, so it reaches 1 after kstart volt-seconds, and empties below
+        rise = max(supply - vstart, 0) + vedge * ln(1 + exp(-abs(supply - vstart) / vedge));
+        fall = rise - (supply - vstart);
+        I(start) <+ ddt(kstart / ln(2) * V(start));
+        I(start) <+ fall * V(start) - rise * (2 - V(start));
+        core = 0.5 * (1 + tanh((V(start) - 1) / 0.01));
+
+        // output share: tedge * dx/dt = sqrt(x^2 + seed^2) * (core - x), logistic once x is
+        // well above the seed, which sets the delay to half of final at tslew
+        seed = 2 * exp(-tslew / tedge);
+        I(share) <+ ddt(tedge * V(share));
+        I(share) <+ -sqrt(V(share) * V(share) + seed * seed) * (core - V(share));
+        x = V(share);
 
         // outputs, each falling off within vsat of vdd
         iout = iu * active / centre * x;
@@ -76,8 +99,12 @@ module pietrim(vdd, vss, trim0, trim1, trim2, trim3, trim4, iout0, iout1, iout2,
         I(vdd, iout3) <+ iout * tanh(V(vdd, iout3) / vsat);
         I(vdd, vss) <+ iq * x;
 
-        // ready flag, push-pull on vdd
-        flag = 0.5 * (1 + tanh((x - ready) / 0.002));
+        // ready flag, push-pull on vdd: the lag node fills towards 2 while the outputs have
+        // settled and empties towards 0 when they have not, so rdy follows either way tready late
+        settled = 0.5 * (1 + tanh(10 * (x - ready) / (1 - ready))) * 0.5 * (1 + tanh((supply - vrdy) / vedge));
+        I(lag) <+ ddt(tready / ln(2) * V(lag));
+        I(lag) <+ (1 - settled) * V(lag) - settled * (2 - V(lag));
+        flag = 0.5 * (1 + tanh((V(lag) - 1) / 0.01));
         I(rdy, vss) <+ (V(rdy, vss) - supply * flag) / rflag;
     end
 endmodule

@@ -55,21 +55,26 @@ def read_params(path):
     return int(code), found
 
 
-def read_corner_check(path):
-    """The model bench's comparison at the corner's own temperature and supply, or None at 27 C, 3.3 V."""
+def read_checks(path):
+    """The model bench's two checks away from its fit points: (temperature, supply, err_pct) of the trimmed output,
+    and the ready time's error on the 1 ms ramp in %."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise DataError(f"{path}: can't read ({error.strerror})") from error
     found = re.findall(r"^\* at (\S+) C, (\S+) V: model \S+ nA, transistors \S+ nA, (\S+) %$", text, re.M)
-    if len(found) > 1:
-        raise DataError(f"{path}: more than one comparison at the corner")
-    if not found:
-        return None
+    ready = re.findall(r"^ramp_ready_err_pct = (\S+)$", text, re.M)
+    if len(found) != 1 or len(ready) != 1:
+        raise DataError(f"{path}: expected one comparison of the trimmed output and one ramp_ready_err_pct, "
+                        f"found {len(found)} and {len(ready)}")
     try:
-        return tuple(float(value) for value in found[0])
+        check = tuple(float(value) for value in found[0])
+        ready_pct = float(ready[0])
     except ValueError as error:
-        raise DataError(f"{path}: can't read the comparison {found[0]}") from error
+        raise DataError(f"{path}: can't read the checks {found[0]}, {ready[0]!r}") from error
+    if not all(math.isfinite(value) for value in (*check, ready_pct)):
+        raise DataError(f"{path}: a check is not finite")
+    return check, ready_pct
 
 
 def level_lines(code):
@@ -142,20 +147,24 @@ def record(results, label):
              "3.3 V at each temperature. The transistors hold the output within 4 % only at 27 C and 3.3 V, where "
              "it is trimmed; the whole grid is shown to give the spread a system sees. Drift is against 27 C at the "
              "same supply, line regulation against 3.3 V at the same temperature.", "",
-             "The last column is the model bench's own check of the fit away from its fit points: model against "
-             "transistors at the production code and the corner's temperature and supply.", "",
-             "| corner | code | at 27 C, 3.3 V | over the grid | drift, 0 to 70 C | line, worst | LSB, worst | model against transistors |",
-             "|---|---|---|---|---|---|---|---|"]
+             "The last two columns are the model bench's own checks away from its fit points: the trimmed output "
+             "against the transistors at the production code and the corner's temperature and supply (50 C and 2.7 V "
+             "at tt, whose own point is a fit point), and the time at which rdy rises on a 1 ms supply ramp from 0 V, "
+             "against the transistors'.", "",
+             "| corner | code | at 27 C, 3.3 V | over the grid | drift, 0 to 70 C | line, worst | LSB, worst "
+             "| model against transistors | ready on a 1 ms ramp |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner, found in results.items():
-        check = found.get("corner_check")
-        against = "fit point" if check is None else f"{check[2]:+.2f} % at {check[0]:g} C, {check[1]:g} V"
+        check = found["corner_check"]
+        against = f"{check[2]:+.2f} % at {check[0]:g} C, {check[1]:g} V"
         lines.append(
             f"| {corner} | {found['code']} | {found['at_nominal_pct']:+.2f} % ({verdict(abs(found['at_nominal_pct']) <= TRIMMED_PCT)} 4 %) "
             f"| {found['trimmed_low_pct']:+.2f} to {found['trimmed_high_pct']:+.2f} % "
             f"| {found['drift_low_pct']:+.2f} to {found['drift_high_pct']:+.2f} % "
             f"({verdict(max(abs(found['drift_low_pct']), abs(found['drift_high_pct'])) <= DRIFT_PCT)} 20 %) "
             f"| {found['line_pct_v']:.2f} %/V ({verdict(found['line_pct_v'] <= LINE_PCT_V)} 5 %/V) "
-            f"| {found['lsb_pct']:.3f} % ({verdict(found['lsb_pct'] <= LSB_PCT)} 3 %) | {against} |")
+            f"| {found['lsb_pct']:.3f} % ({verdict(found['lsb_pct'] <= LSB_PCT)} 3 %) | {against} "
+            f"| {found['ready_check']:+.2f} % |")
     return "\n".join(lines) + "\n"
 
 
@@ -179,7 +188,7 @@ def main(argv=None):
         for corner in corners():
             runs = Path(args.fit) / "spec" / "model" / corner
             code, parameters = read_params(runs / "model.params")
-            corner_check = read_corner_check(runs / "command.log")
+            corner_check, ready_check = read_checks(runs / "command.log")
             grid, transfer, rows = {}, {}, []
             for temperature in TEMPERATURES:
                 name = f"{corner}_{temperature}C"
@@ -193,7 +202,7 @@ def main(argv=None):
             (folder / f"{corner}.csv").write_text("part,temp_c,vdd_v,code,iout_na\n" + "\n".join(rows) + "\n")
             results[corner] = figures(code, grid, transfer)
             print(f"{corner}: code {code}, " + ", ".join(f"{key} {value:.3f}" for key, value in results[corner].items() if key != "code"))
-            results[corner]["corner_check"] = corner_check
+            results[corner].update(corner_check=corner_check, ready_check=ready_check)
         Path(args.record).write_text(record(results, args.label))
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
