@@ -250,16 +250,41 @@ of the transistors, so the rows after trim judge this procedure.
 `model/pietrim.va` is a Verilog-A model for system simulation, compiled with OpenVAF and loaded
 into ngspice as an OSDI device. Each output is
 
-    I = Iu(T, VDD) · units(s) / units(0) · x
+    I = Iu(T, VDD) · units(s) / units(0) · x · tanh((VDD - Vout) / vsat)
 
 where Iu is the untrimmed current, quadratic in temperature and supply around 27 C and 3.3 V,
 units(s) the units on at code s from the five pins (each read against half the supply), and x
-a first-order start-up state that rises with time constant tau once the supply passes vmin. rdy
-rises when x passes the share of final at which the transistors' flag asserts. The model bench
-fits the parameters at each corner: the unit weights from the trim array alone, Iu from the
-untrimmed macro at 0, 27 and 70 C and at 2.2, 3.3 and 3.6 V, and tau and the ready share from a
-supply ramp. It then runs both views at the production code at 27 C and 3.3 V, and the model
-row holds their difference within 2 %.
+the start-up state.
+
+The start follows the transistors, whose core starts at a rate rather than at a supply
+threshold: a slow ramp starts it at a higher supply than a fast one. A start node integrates the
+supply above vstart, and the core runs once it has gathered kstart volt-seconds. The outputs
+reach half of final tslew later, while the reference slews, on an edge of time constant tedge.
+rdy follows, tready late, once the outputs have passed the ready share of final with the supply
+above vrdy.
+
+The model bench fits these at each corner:
+
+- the unit weights, from the trim array alone;
+- Iu, from the untrimmed macro at 0, 27 and 70 C and at 2.2, 3.3 and 3.6 V;
+- vsat, from three outputs held 20, 50 and 100 mV under vdd;
+- vstart, kstart and tslew, from the time to half of final after 10 us ramps to 1.2 V, 1.45 V
+  and the corner's supply;
+- tedge, tready and the ready share, from the ramp to the corner's supply;
+- vrdy, from a run held at 1.2 V that then rises at 5 mV/us.
+
+It then judges the model where nothing was fitted. The trimmed output at the production code
+(picked at 27 C, 3.3 V) is compared at the corner's own temperature and supply (50 C and 2.7 V at
+tt) and must agree within 2 %, and the time from which rdy stays high on a 1 ms supply ramp from
+0 V must agree within 5 %. On that ramp the core starts at 1.3 to 1.4 V, and rdy rises about
+35 us later at tt and fast_hot, but only at about 1.6 V at slow and cold, where the flag waits for
+the core's headroom.
+
+The model holds over 2.2 to 3.6 V and 0 to 70 C, with the outputs at least 20 mV under vdd.
+Below vrdy, while rdy is low, its output level is the fit extrapolated, and the transistors'
+can lie well above it (122 % of final at 1.35 V at slow and cold, 116 % at 1.21 V at tt, in the
+model bench's rising-supply runs). The start-up parameters are fitted at the corner's own
+temperature, and the reset of the start node after a loss of supply is not modelled.
 
 | parameter | meaning | unit |
 |---|---|---|
@@ -267,9 +292,14 @@ row holds their difference within 2 %.
 | tc1, tc2 | temperature coefficients around 27 C | 1/K, 1/K² |
 | kv1, kv2 | supply coefficients around 3.3 V | 1/V, 1/V² |
 | nbase, w0..w4 | units of the base and of each segment (the 16-unit segment is on while trim4 is low) | units |
-| vmin | supply above which the model starts | V |
-| tau | start-up time constant | s |
-| ready | share of final at which rdy rises | |
+| vstart | supply above which the start node fills | V |
+| kstart | volt-seconds above vstart that start the core | V s |
+| tslew | time from the core's start to half of final | s |
+| tedge | time constant of the output edge | s |
+| ready | share of final after which rdy follows | |
+| vrdy | least supply at which rdy follows | V |
+| tready | delay of rdy after its condition, both ways | s |
+| vsat | output compliance | V |
 | iq | supply current besides the outputs | A |
 
 The fits of the CI run at 99fc4eb (model bench). The weights come out within 0.01 unit of 40, 1,
