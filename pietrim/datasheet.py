@@ -27,7 +27,7 @@ RESULTS_END_MARK = "<!-- end of main results -->"
 # the rows that open the README, in this order
 MAIN_ROWS = ["iout_trim", "trim_range", "trim_lsb", "drift", "line_reg", "loop_one", "loop_slope", "loop_gap",
              "ramp_settle", "ramp_ready_low", "zero_settle", "iq_typ", "out_match", "headroom",
-             "step_fast_ready_low", "rdy_edges", "model_match", "model_ramp_ready"]
+             "step_fast_ready_low", "rdy_edges", "rdy_fall_edges", "model_match", "model_ramp_ready"]
 
 TYPICAL = "tt"
 TARGET_NA = 100.0

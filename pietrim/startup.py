@@ -1,4 +1,4 @@
-"""Start-up figures of the macro from transient waveforms: settling, ready time and the current while ready."""
+"""Start-up figures of the macro from transient waveforms: settling, ready time, current while ready, rdy edges."""
 
 import argparse
 import math
@@ -11,6 +11,10 @@ FINAL_WINDOW_S = 20e-6
 SETTLE_BAND = 0.02
 EARLY_S = 2e-6
 OUTPUTS = 4
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
+# below this supply a consumer's input has no defined level, so no rdy edge is judged there
+EDGE_MIN_SUPPLY_V = 1.0
 
 
 def read_waves(path):
@@ -66,6 +70,49 @@ def final_value(time, wave, window=FINAL_WINDOW_S, end=None):
 def is_high(rdy, vdd):
     """High where rdy is above half of vdd at the same time point, as a CMOS input on that supply reads it."""
     return rdy > vdd / 2
+
+
+def crossing_time(earlier, later, threshold):
+    """Time at which a level crosses threshold between two (time, level) points, linearly."""
+    (time0, level0), (time1, level1) = earlier, later
+    return time0 + (threshold - level0) / (level1 - level0) * (time1 - time0)
+
+
+def rdy_edges(time, rdy, vdd):
+    """Every transition of rdy through 10 to 90 % of vdd at the same time point, as (kind, seconds).
+
+    An excursion that leaves the low band is a rise and one that leaves the high band a fall,
+    timed from leaving its band to reaching either band. A runt that comes back to the band it
+    left is therefore timed as an edge too. An edge still between the bands at the end of the run
+    never completed, which is an error.
+    """
+    edges = []
+    band, kind, left_at, previous = None, None, None, None
+    for moment, level, supply in zip(time, rdy, vdd):
+        if supply < EDGE_MIN_SUPPLY_V:
+            if band == "mid":
+                raise DataError(f"the supply fell under {EDGE_MIN_SUPPLY_V:g} V during a rdy {kind} at {moment * 1e6:g} us")
+            band, previous = None, None
+            continue
+        point = (moment, level / supply)
+        here = "low" if point[1] <= EDGE_LOW else "high" if point[1] >= EDGE_HIGH else "mid"
+        if previous is None:
+            if here == "mid":
+                raise DataError(f"rdy is at {point[1] * 100:.0f} % of vdd as the supply reaches {EDGE_MIN_SUPPLY_V:g} V")
+            band, previous = here, point
+            continue
+
+        if band != "mid" and here != band:
+            kind = "rise" if band == "low" else "fall"
+            left_at = crossing_time(previous, point, EDGE_LOW if band == "low" else EDGE_HIGH)
+            band = "mid"
+        if band == "mid" and here != "mid":
+            edges.append((kind, crossing_time(previous, point, EDGE_LOW if here == "low" else EDGE_HIGH) - left_at))
+            band = here
+        previous = point
+    if band == "mid":
+        raise DataError(f"a rdy {kind} from {left_at * 1e6:g} us never completed by the end of the run")
+    return edges
 
 
 def figures(time, currents, rdy, vdd, after=0.0):
@@ -160,6 +207,7 @@ def main(argv=None):
                 results = step_figures(*waves, steps)
             else:
                 results = [figures(*waves, after=args.after)]
+            edges = rdy_edges(waves[0], waves[2], waves[3])
         except ValueError as error:
             print(f"error: {path.name}: {error}", file=sys.stderr)
             return 2
@@ -173,6 +221,9 @@ def main(argv=None):
                 if args.kind == "step":
                     name = name.replace("_pct", f"_{edge}_pct").replace("_us", f"_{edge}_us")
                 print(f"{name} = {value:.4g}")
+        # edge times keep one name over every file of a kind, so that one max row judges them all
+        for kind, seconds in edges:
+            print(f"rdy_{kind}_us = {seconds * 1e6:.4g}")
     return 0
 
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -196,3 +197,88 @@ def test_step_cli_names_figures_by_edge(tmp_path, capsys):
     assert "ready_low_10us_pct = 70" in out and ("rdy_low_10us_us = 5" in out or "rdy_low_10us_us = 4.9" in out)
     assert startup.main([str(tmp_path), "step"]) == 2
     assert startup.main([str(tmp_path), "step", "--steps", "100e-6,fast"]) == 2
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def edges_of(path):
+    time, _, rdy, vdd = startup.read_waves(path)
+    return startup.rdy_edges(time, rdy, vdd)
+
+
+def test_edges_known_answer():
+    # linear edges of 0.5, 1 and 0.25 us at 2.2 V: 10 to 90 % takes 0.4, 0.8 and 0.2 us
+    edges = edges_of(CASES / "startup_edges.txt")
+    assert [kind for kind, _ in edges] == ["rise", "fall", "rise"]
+    assert [seconds * 1e6 for _, seconds in edges] == pytest.approx([0.4, 0.8, 0.2], abs=1e-6)
+
+
+def ramp_edges(durations, vdd=3.3):
+    """rdy rising from 0 to vdd in each of the given times, falling back at once 10 us later."""
+    time, rdy = [0.0], [0.0]
+    for number, duration in enumerate(durations):
+        start = 10e-6 + 20e-6 * number
+        time += [start, start + duration, start + 10e-6, start + 10e-6 + 1e-9]
+        rdy += [0.0, vdd, vdd, 0.0]
+    time.append(time[-1] + 10e-6)
+    rdy.append(0.0)
+    return time, rdy, [vdd] * len(time)
+
+
+@pytest.mark.parametrize("durations", [(0.3e-6, 0.6e-6), (0.6e-6, 0.3e-6)])
+def test_every_edge_is_kept_in_either_order(durations):
+    edges = startup.rdy_edges(*ramp_edges(durations))
+    rises = [seconds for kind, seconds in edges if kind == "rise"]
+    assert rises == pytest.approx([0.8 * duration for duration in durations], rel=1e-6)
+    assert max(rises) == pytest.approx(0.48e-6, rel=1e-6)
+    assert [kind for kind, _ in edges].count("fall") == 2
+
+
+def test_bands_follow_the_supply():
+    # rdy follows vdd down a supply step and stays high: no edge; at 1.6 V it is half of 3.3 V
+    time = [index * 0.1e-6 for index in range(200)]
+    vdd = [3.6 - min(max(moment - 5e-6, 0.0), 1e-6) * 1.4e6 for moment in time]
+    assert startup.rdy_edges(time, vdd, vdd) == []
+    rdy = [supply if moment < 10e-6 else 1.6 for moment, supply in zip(time, vdd)]
+    with pytest.raises(DataError):
+        startup.rdy_edges(time, rdy, vdd)
+
+
+def test_runt_is_timed_as_an_edge():
+    time = [0.0, 10e-6, 10.5e-6, 11e-6, 20e-6]
+    rdy = [3.3, 3.3, 1.65, 3.3, 3.3]
+    edges = startup.rdy_edges(time, rdy, [3.3] * len(time))
+    assert edges == [("fall", pytest.approx(0.8e-6, rel=1e-6))]
+
+
+def test_unfinished_edge_fails():
+    with pytest.raises(DataError):
+        edges_of(CASES / "startup_edge_unfinished.txt")
+
+
+def test_edge_needs_a_defined_start_and_supply():
+    time = [0.0, 1e-6, 2e-6, 3e-6]
+    with pytest.raises(DataError):
+        startup.rdy_edges(time, [0.0, 1.1, 2.2, 2.2], [0.0, 2.2, 2.2, 2.2])
+    with pytest.raises(DataError):
+        startup.rdy_edges(time, [0.0, 0.0, 1.1, 0.2], [2.2, 2.2, 2.2, 0.5])
+    assert startup.rdy_edges(time, [0.0, 0.1, 0.2, 2.2], [0.0, 0.5, 0.5, 2.2]) == []
+
+
+def test_garbled_edges_fail(tmp_path):
+    with pytest.raises(DataError):
+        edges_of(CASES / "startup_edges_garbled.txt")
+    (tmp_path / "ramp_0.txt").write_text((CASES / "startup_edges_garbled.txt").read_text())
+    assert startup.main([str(tmp_path), "ramp"]) == 2
+
+
+def test_cli_prints_every_edge_under_one_name(tmp_path, capsys):
+    text = (CASES / "startup_edges.txt").read_text()
+    (tmp_path / "step_1us.txt").write_text(text)
+    (tmp_path / "step_10us.txt").write_text(text)
+    assert startup.main([str(tmp_path), "step", "--steps", "25e-6"]) == 0
+    out = capsys.readouterr().out
+    assert out.count("rdy_rise_us = 0.4\n") == 2 and out.count("rdy_rise_us = 0.2\n") == 2
+    assert out.count("rdy_fall_us = 0.8\n") == 2
+    assert "rdy_rise_10us" not in out

@@ -9,15 +9,18 @@ T {core condition} -60 -900 0 0 0.4 0.4 {}
 T {reference condition} 3140 -920 0 0 0.4 0.4 {}
 T {core first stage} 440 -420 0 0 0.4 0.4 {}
 T {reference first stage} 2160 -420 0 0 0.4 0.4 {}
-T {output NOR} 1300 -760 0 0 0.4 0.4 {}
+T {NOR, current-starved} 1300 -760 0 0 0.4 0.4 {}
 T {power-on hold} 1960 -740 0 0 0.4 0.4 {}
 T {The cascodes keep the copy drains off dec_core and dec_ref, and} -40 400 0 0 0.25 0.25 {}
 T {the clamps stop both nodes near 1 V, so a dip in tref reaches} -40 430 0 0 0.25 0.25 {}
 T {the 0.5 V trip in one to two microseconds.} -40 460 0 0 0.25 0.25 {}
-T {The output pull-up hangs on tref, so rdy cannot rise} 1240 400 0 0 0.25 0.25 {}
+T {The core first stage waits about 12 us before it reports not ready, so the} -40 520 0 0 0.25 0.25 {}
+T {lag of pq on a 10 us supply edge does not drop rdy. Faster edges are left} -40 550 0 0 0.25 0.25 {}
+T {to the falling-edge detector.} -40 580 0 0 0.25 0.25 {}
+T {The NOR's pull-up hangs on tref, so settled cannot rise} 1240 400 0 0 0.25 0.25 {}
 T {before the reference has started to slew.} 1240 430 0 0 0.25 0.25 {}
 T {st lags a fast supply ramp, so por is coupled to vdd} 1960 -690 0 0 0.25 0.25 {}
-T {and holds rdy low until the core pulls loop_in up.} 1960 -660 0 0 0.25 0.25 {}
+T {and holds settled low until the core pulls loop_in up.} 1960 -660 0 0 0.25 0.25 {}
 T {three 16.9u/10u in series, 507 um2,
 W/L 0.56 against M4's 4} 120 70 0 0 0.25 0.25 {}
 T {M4 family, L = 10u like M4} 120 -50 0 0 0.25 0.25 {}
@@ -33,8 +36,10 @@ T {about 1.3 % sigma, 13 % above the sink} 4360 -500 0 0 0.25 0.25 {}
 T {cascode hides the copy drains} 120 -240 0 0 0.25 0.25 {}
 T {cascode hides the unit drains} 3280 -240 0 0 0.25 0.25 {}
 T {two diodes hold dec_core near 1 V} 620 -60 0 0 0.25 0.25 {}
-T {about 4 nA from pq} 1120 -280 0 0 0.25 0.25 {}
+T {about 1 nA from pq, slow to report a fault} 1120 -280 0 0 0.25 0.25 {}
 T {trip near 0.5 V, small gate} 1120 -150 0 0 0.25 0.25 {}
+T {24 fF MIM, about 12 us from
+ready to not ready} 1420 -160 0 0 0.25 0.25 {}
 T {two diodes hold dec_ref near 1 V} 2820 -60 0 0 0.25 0.25 {}
 T {about 4 nA from pq} 2400 -280 0 0 0.25 0.25 {}
 T {trip near 0.5 V, small gate} 2400 -110 0 0 0.25 0.25 {}
@@ -43,6 +48,29 @@ T {series pull-up, W/L 2 each} 1740 -520 0 0 0.25 0.25 {}
 T {W/L 2, beats the pull-up at 0.5 V} 1240 110 0 0 0.25 0.25 {}
 T {clears por with about 10 nA} 1960 -300 0 0 0.25 0.25 {}
 T {37 fF MIM to vdd} 2040 -460 0 0 0.25 0.25 {}
+T {falling-edge detector} 1280 520 0 0 0.4 0.4 {}
+T {keeper and push-pull output} 2240 380 0 0 0.4 0.4 {}
+T {held stays near vdd while the supply is still. When vdd falls faster than} 1280 1000 0 0 0.25 0.25 {}
+T {MFS can discharge CH (0.2 to 0.5 V/us), MDT lifts fall and settled is pulled} 1280 1030 0 0 0.25 0.25 {}
+T {low, so rdy drops before the outputs sag; 10 us edges do not reach it.} 1280 1060 0 0 0.25 0.25 {}
+T {settled has hysteresis through the keeper, so rdy_b and rdy swing rail to} 2240 1000 0 0 0.25 0.25 {}
+T {rail and the output stage draws no static current.} 2240 1030 0 0 0.25 0.25 {}
+T {diode, recharges held
+after a rise} 1180 590 0 0 0.25 0.25 {}
+T {0.4 to 0.5 nA from tref,
+keeps held near vdd} 1500 600 0 0 0.25 0.25 {}
+T {54 fF MIM to vss} 1580 790 0 0 0.25 0.25 {}
+T {own n-well on held, small
+gate on tref} 1700 700 0 0 0.25 0.25 {}
+T {10 to 30 nA from loop_in} 1700 890 0 0 0.25 0.25 {}
+T {pulls settled low} 1900 760 0 0 0.25 0.25 {}
+T {24 fF MIM, about 1.5 us
+of low after a release} 2180 740 0 0 0.25 0.25 {}
+T {keeper, weaker than
+any NOR input} 2320 520 0 0 0.25 0.25 {}
+T {long, so its crowbar stays
+small while settled slews} 2460 760 0 0 0.25 0.25 {}
+T {1 pF in 0.25 us at 2.2 V} 2660 760 0 0 0.25 0.25 {}
 N 20 -730 20 -750 {}
 N 20 -670 20 -610 {}
 N 20 -550 20 -490 {}
@@ -92,7 +120,9 @@ N 1620 -470 1620 -410 {}
 N 1620 -350 1620 -290 {}
 N 1620 -230 1620 -170 {}
 N 1580 -500 1500 -500 {}
-N 1020 -200 1560 -200 {}
+N 1020 -200 1400 -200 {}
+N 1400 -200 1560 -200 {}
+N 1400 -200 1400 -180 {}
 N 1560 -200 1560 -260 {}
 N 1560 -260 1580 -260 {}
 N 1320 60 1320 80 {}
@@ -239,6 +269,44 @@ N 4200 -800 4280 -800 {}
 N 3240 -800 1680 -800 {}
 N 1680 -800 1680 -620 {}
 N 1680 -620 1660 -620 {}
+N 1280 660 1300 660 {}
+N 1280 660 1280 720 {}
+N 1280 720 1340 720 {}
+N 1340 690 1340 720 {}
+N 1480 690 1480 720 {}
+N 1340 720 1480 720 {}
+N 1480 720 1560 720 {}
+N 1560 720 1560 760 {}
+N 1560 720 1680 720 {}
+N 1680 720 1680 730 {}
+N 1680 790 1680 850 {}
+N 1680 850 1680 870 {}
+N 1680 850 1900 850 {}
+N 1900 850 1900 700 {}
+N 1900 700 2020 700 {}
+N 2060 -70 2060 640 {}
+N 2060 640 2060 670 {}
+N 2060 730 2060 750 {}
+N 2060 640 2160 640 {}
+N 2160 640 2160 660 {}
+N 2160 640 2300 640 {}
+N 2300 610 2300 640 {}
+N 2300 640 2400 640 {}
+N 2400 600 2400 640 {}
+N 2400 640 2400 700 {}
+N 2440 630 2440 650 {}
+N 2440 650 2440 670 {}
+N 2440 650 2560 650 {}
+N 2560 650 2600 650 {}
+N 2600 600 2600 650 {}
+N 2600 650 2600 700 {}
+N 2640 630 2640 650 {}
+N 2640 650 2640 670 {}
+N 2640 650 2740 650 {}
+N 2560 650 2560 480 {}
+N 2560 480 2240 480 {}
+N 2240 480 2240 580 {}
+N 2240 580 2260 580 {}
 C {devices/iopin.sym} -200 -1000 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -960 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -120 -220 0 1 {name=p3 lab=loop_in}
@@ -246,7 +314,7 @@ C {devices/iopin.sym} 250 240 0 0 {name=p4 lab=tail}
 C {devices/iopin.sym} -120 -700 0 1 {name=p5 lab=pq}
 C {devices/iopin.sym} 4280 -800 0 0 {name=p6 lab=tref}
 C {devices/iopin.sym} 1500 -500 0 1 {name=p7 lab=st}
-C {devices/iopin.sym} 2060 -70 0 0 {name=p8 lab=rdy}
+C {devices/iopin.sym} 2740 650 0 0 {name=p8 lab=rdy}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MNC1
 l=10u
 w=16.9u
@@ -464,8 +532,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=MHC
-l=4u
-w=0.5u
+l=10u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -646,7 +714,7 @@ C {devices/lab_pin.sym} 1760 80 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 30 0 0 {name=l46 sig_type=std_logic lab=stage_ref}
 C {devices/lab_pin.sym} 1980 30 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 80 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 1420 -30 0 0 {name=w49 sig_type=std_logic lab=rdy}
+C {devices/lab_wire.sym} 1420 -30 0 0 {name=w49 sig_type=std_logic lab=settled}
 C {devices/lab_pin.sym} 1900 -490 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1860 -290 0 0 {name=l51 sig_type=std_logic lab=loop_in}
 C {devices/lab_pin.sym} 1900 -290 0 1 {name=l52 sig_type=std_logic lab=vss}
@@ -699,3 +767,141 @@ C {devices/lab_pin.sym} 4140 -530 0 0 {name=l98 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4140 -480 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_wire.sym} 3120 -330 0 0 {name=w100 sig_type=std_logic lab=copy_ref}
 C {devices/lab_wire.sym} 2400 -800 0 0 {name=w101 sig_type=std_logic lab=tref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 660 0 0 {name=MCD
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 630 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1340 660 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 660 0 0 {name=MCH
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 630 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 660 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1440 660 0 0 {name=l205 sig_type=std_logic lab=tref}
+C {sg13g2_pr/cap_cmim.sym} 1560 790 0 0 {name=CH
+model=cap_cmim
+w=6e-6
+l=6e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1560 820 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1660 760 0 0 {name=MDT
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 760 0 1 {name=l207 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 1640 760 0 0 {name=l208 sig_type=std_logic lab=tref}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 900 0 0 {name=MFS
+l=10u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 930 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 900 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 900 0 0 {name=l211 sig_type=std_logic lab=loop_in}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 700 0 0 {name=MON5
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2060 700 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2060 750 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2160 690 0 0 {name=CS
+model=cap_cmim
+w=4e-6
+l=4e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2160 720 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 580 0 0 {name=MKP
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 550 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2300 580 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 600 0 0 {name=MIP
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2440 570 0 0 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2440 600 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 700 0 0 {name=MIN
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2440 700 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2440 730 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2620 600 0 0 {name=MRP
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 570 0 0 {name=l221 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2640 600 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2620 700 0 0 {name=MRN
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 700 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2640 730 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 1420 720 0 0 {name=w225 sig_type=std_logic lab=held}
+C {devices/lab_wire.sym} 1800 850 0 0 {name=w226 sig_type=std_logic lab=fall}
+C {devices/lab_wire.sym} 2220 640 0 0 {name=w227 sig_type=std_logic lab=settled}
+C {devices/lab_wire.sym} 2500 650 0 0 {name=w228 sig_type=std_logic lab=rdy_b}
+C {sg13g2_pr/cap_cmim.sym} 1400 -150 0 0 {name=CSC
+model=cap_cmim
+w=4e-6
+l=4e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1400 -120 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1780 800 0 0 {name=Cwell_held
+m=1
+value=8f}
+C {devices/lab_pin.sym} 1780 770 0 0 {name=l301 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 1780 830 0 0 {name=l302 sig_type=std_logic lab=vss}
+T {MDT's own n-well to the substrate, which PSP leaves out:} 1800 760 0 0 0.25 0.25 {}
+T {the kit's n-well diode of an estimated 3 x 3 um well gives} 1800 785 0 0 0.25 0.25 {}
+T {7 to 8 fF at the 2 to 3.6 V of reverse bias held sees} 1800 810 0 0 0.25 0.25 {}
