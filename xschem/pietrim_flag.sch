@@ -51,7 +51,7 @@ T {37 fF MIM to vdd} 2040 -460 0 0 0.25 0.25 {}
 T {falling-edge detector} 1280 520 0 0 0.4 0.4 {}
 T {keeper and push-pull output} 2240 380 0 0 0.4 0.4 {}
 T {held stays near vdd while the supply is still. When vdd falls faster than} 1280 1000 0 0 0.25 0.25 {}
-T {MFS can discharge CH (0.2 to 0.5 V/us), MDT lifts fall and settled is pulled} 1280 1030 0 0 0.25 0.25 {}
+T {MFS can discharge CH (about 0.3 V/us), MDT lifts fall and settled is pulled} 1280 1030 0 0 0.25 0.25 {}
 T {low, so rdy drops before the outputs sag; 10 us edges do not reach it.} 1280 1060 0 0 0.25 0.25 {}
 T {settled has hysteresis through the keeper, so rdy_b and rdy swing rail to} 2240 1000 0 0 0.25 0.25 {}
 T {rail and the output stage draws no static current.} 2240 1030 0 0 0.25 0.25 {}
@@ -59,7 +59,8 @@ T {diode, recharges held
 after a rise} 1180 590 0 0 0.25 0.25 {}
 T {0.4 to 0.5 nA from tref,
 keeps held near vdd} 1500 600 0 0 0.25 0.25 {}
-T {54 fF MIM to vss} 1580 790 0 0 0.25 0.25 {}
+T {24 fF MIM to vss, small so that a 10 us
+edge stays under the trip at ff_wcs} 1580 790 0 0 0.25 0.25 {}
 T {own n-well on held, small
 gate on tref} 1700 700 0 0 0.25 0.25 {}
 T {10 to 30 nA from loop_in} 1700 890 0 0 0.25 0.25 {}
@@ -790,8 +791,8 @@ C {devices/lab_pin.sym} 1480 660 0 1 {name=l204 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1440 660 0 0 {name=l205 sig_type=std_logic lab=tref}
 C {sg13g2_pr/cap_cmim.sym} 1560 790 0 0 {name=CH
 model=cap_cmim
-w=6e-6
-l=6e-6
+w=4e-6
+l=4e-6
 m=1
 spiceprefix=X
 }

@@ -139,6 +139,48 @@ samples never asserted rdy, because M2 and M4 mismatch moves the margin by about
 core comparison now has a 15 % margin. The 80 % check rests on the reference comparison, which
 keeps 8 %.
 
+**rdy too weak for its route.** rdy's high side was a PMOS on tref (15 to 20 nA) through four
+series PMOS, about 100 us to half the supply into 1 pF. The NOR's output is now an inner node
+with a keeper for hysteresis, followed by a long inverter and a push-pull stage; rdy's edges
+into 1 pF are 0.07 to 0.29 us at the five corners (`signoff sim signoff/pietrim.toml step`).
+
+**Outputs dipped with rdy high on 1 us falls.** Only por blanked rdy, and only on rising edges,
+while the comparisons saw a falling edge's dip 2 to 3 us late: 78.3 % at slow_cold. A
+falling-edge detector now pulls rdy low: a node held just under vdd lags the falling supply on
+its capacitor, and a PMOS from it outruns a small sink on loop_in. The first version charged
+that node through a diode alone, which left it 0.37 to 0.43 V under vdd and fired only 0.42 to
+0.49 us into the edge; a weak PMOS on tref now keeps it 0.12 to 0.17 V under vdd, and the diode
+only recharges it after power-up (stand-alone decks of the detector and of the 3.6 to 2.2 V
+edge).
+
+**rdy dropped after 10 us falls.** With the keeper in place, pq's lag on a falling 10 us edge
+took the core comparison past its 22 % margin, and rdy fell for 2.8 us at tt, 6.2 us at
+fast_hot and 8.3 us at ff_wcs (step bench). The core comparison's first stage now has a weaker
+pull-up (0.3u/10u) and 24 fF, so it reports not ready only after about 12 us of deficit, and
+fast events are left to the detector; rdy then stays high through every 10 us step at the five
+corners.
+
+**Detector tripped by a 10 us edge.** The detector trips when the supply falls faster than its
+sink can discharge the held node, and with the held node's 54 fF MIM plus the 8 fF of MDT's own
+well junction (added when the wells check found that well) that threshold fell under the
+0.14 V/us of a 10 us step at ff_wcs: rdy low for 7.3 us (`signoff sim ... step --corner
+ff_wcs`). The MIM is now 24 fF, which puts the threshold near 0.3 V/us, twice the 10 us edge:
+rdy stays high through 10 us steps at tt, slow_cold and ff_wcs, and the 1 us steps read 87.9 %
+at slow_cold, 91.8 % at tt and 94.5 % at ff_wcs, against 93.6 to 95.7 % with the larger MIM and
+no well junction.
+
+## Production trim
+
+**Dies passed on predicted currents.** The trim check took the current measured at the picked
+code and stepped on currents predicted from the units on, so a die was passed at a code that was
+never measured: 93 nA at code 0 stepped to +2 and passed at a predicted 96.3 nA, although a die
+7 % off what its pick expects has an array that does not follow its units. The sign-off's trim
+bench meanwhile ran another procedure on the measured code sweep. Trim now runs in measured
+rounds: each step is measured, a step that measures no closer is undone, every status comes from
+the current measured at the final code, and a die more than 1.5 LSB from its pick's expectation
+fails. The benches call the same functions, and at tt the die picks -1 and passes at 99.94 nA
+(`signoff sim signoff/pietrim.toml trim --corner tt --samples 0`).
+
 ## Benches
 
 **Code sweep read one code late.** Each window of the first trim sweep ended at the moment the
@@ -230,6 +272,8 @@ baf7126. The 10 us steps read 95 % or more everywhere.
 In the extracted runs the reference and the output diode lag the edge by 10 to 20 mV for a few
 microseconds, which in weak inversion is a 25 to 50 % current error; closing the gap needs a
 faster reference path than 80 nA can charge, and the row stays open with its best figure.
+The row was later met by another route: rdy now falls on a fast falling supply edge before the
+outputs dip (the falling-edge detector under Ready flag), so the dip no longer counts.
 
 ## Model
 
@@ -241,6 +285,31 @@ while its outputs were at 70 % of final, which the macro never does. tau now put
 2 % settling at the transistors' own (tau = settling time / ln 50), which gives 9.4 to 14.2 us
 and a ready share of 98 % at every corner, and the bench runs the model on the same ramp to
 show its settling and ready times against the transistors'.
+
+**Model judged at its own fit point.** err_pct compared the views at 27 C, 3.3 V, where i0 is
+the transistors' own current, so only the array's linearity was tested, and a sign slip in tc1
+or kv1 would have passed. It is now taken at the corner's own temperature and supply (50 C,
+2.7 V at tt): -0.114, -0.044 and -0.168 % at tt, slow_cold and fast_hot (model bench).
+
+**Start-up checked on its own fit ramp, with vmin fixed.** On a 1 ms ramp from 0 V at tt the
+model raised rdy at 652.8 us (2.15 V), the transistors at 450.4 us (1.49 V), 45 % apart. The
+transistors' core starts at a rate rather than at a threshold: it takes 260 us at a static
+1.0 V, and starts at 1.37 V on a 1 ms ramp and at 1.72 V on a 300 us ramp. The model now
+integrates the supply above vstart to start its core, then follows the reference's slew and
+edge, with every start-up parameter fitted on 10 us ramps and a slow rise from a held supply.
+On the 1 ms ramp its ready time is +0.10, +1.07 and +0.95 % from the transistors' at tt,
+slow_cold and fast_hot.
+
+**Output compliance not fitted.** vsat was fixed at 0.2 V, so at slow_cold an output 0.2 V under
+vdd read 76 % in the model against 99.7 % in the transistors. It is now fitted from outputs held
+20, 50 and 100 mV under vdd (60 to 71 mV), and the model gives 99.7 % there.
+
+**Equal time stamps in the model's waveforms.** With seven digits a 200 us run at fast_hot wrote
+its last two points as the same time, and the waveform reader refused the file. The model bench
+writes twelve.
+
+**Coarser step on the 1 ms ramp.** A 0.5 us step cut that run four times but stalled the
+transistors at slow_cold as rdy rose ('timestep too small' on iout0), so the ramp keeps 0.1 us.
 
 ## Start-up within 20 us, stretch goal (three attempts)
 
