@@ -256,3 +256,64 @@ specification's rows in ``signoff/pietrim.limits.toml`` and the project's own ro
      - The floating resistor bodies of B6 were the cause; with the lighter extraction both
        run (ramp settling 48 us at ff_wcs, 42 us at fast_hot, 0 C, 3.6 V).
      - ``doc/crossings.md`` (headroom and zero at those cases); a ramp run at both.
+   * - R15
+     - The model row compared the views at 27 C, 3.3 V, where i0 is fitted, so a sign slip in tc1
+       or kv1 passed; on a 1 ms ramp at tt the model (vmin fixed at 2.0 V) raised rdy 45 % later
+       than the transistors (1.49 V); vsat was not fitted (76 % against 99.7 % at 0.2 V under
+       vdd, slow_cold).
+     - High
+     - err_pct is taken at the corner's own temperature and supply (50 C, 2.7 V at tt). The
+       start-up is a start integral above vstart, the reference's slew and an edge, fitted on
+       10 us ramps and a slow rise from a held supply and judged on a 1 ms ramp from 0 V; vsat
+       is fitted from outputs held under vdd.
+     - Rows model_match (off the fit points) and model_ramp_ready (at most 5 % on the 1 ms
+       ramp) at tt, slow_cold and fast_hot; pytest on every fit.
+   * - R16
+     - The trim check passed dies on currents predicted at codes never measured (93 nA at code
+       0 passed at a predicted 96.3 nA), and the trim bench ran another procedure.
+     - High
+     - Trim runs in measured rounds (pick, then check once per round with retry or a final
+       status); every status comes from the current measured at the final code, and a die more
+       than 1.5 LSB from its pick's expectation fails. The trim, drift and model benches call
+       the same functions.
+     - Rows iout_trim, trim_range, drift and model_match through the production functions,
+       project row trim_status (every sample ends in pass); pytest on the known die, a die that
+       does not follow, an overshooting step and every refusal.
+   * - R17
+     - M3's own n-well on pq had no junction to the substrate in either view (PSP and Magic's
+       extraction leave it out): pq 27 to 45 fF light to ground, so the supply-step dip was
+       optimistic.
+     - Medium
+     - The kit's n-well diode of the drawn well's size gives 26 to 33 fF in operation; a 33 fF
+       capacitor stands for it at the level above (the diode itself stalled a ramp). A check
+       of the simulated netlist finds every PMOS well not at vdd without a junction (it then
+       found MDT's in the new flag). pq's route between blocks runs between vdd lines; M3 stays
+       in its own well, since the vdd well raised the untrimmed current by 31 % and cut the
+       headroom to 170 mV (``doc/failures.md``).
+     - Project row well_junctions; the step rows rerun with the junction.
+   * - R18
+     - On a 1 us fall from 3.6 to 2.2 V the outputs dipped to 77.5 to 79.5 % with rdy high,
+       and the step rows ran at two corners only.
+     - High
+     - A falling-edge detector beside por pulls rdy low when the supply falls faster than about
+       0.3 V/us, before any output dips to 80 %; the core comparison's first stage waits about
+       12 us so that 10 us edges leave rdy high. The step rows run at the five corners.
+     - Rows step_ready_low and step_fast_ready_low, project row step_slow_rdy_low (rdy low at
+       most 1 us after a 10 us step), step bench at five corners.
+   * - R19
+     - rdy's high side was 15 to 20 nA from tref through four PMOS: about 100 us into 1 pF.
+     - Medium
+     - A keeper gives the NOR's output hysteresis, and a long inverter and a push-pull stage
+       drive rdy with no static current.
+     - Project rows rdy_edges, rdy_fall_edges (every edge in the step runs, at most 1 us into
+       1 pF) and ramp_rdy_rise; iq_typ.
+   * - R20
+     - Noted at the same review: st_low ran at fast_hot only; line_reg judged the two supply
+       ends only; the lighter extraction averaged junction areas by slot when it merged devices
+       drawn either way round; a fresh clone's ``make run`` stopped for want of the layout.
+     - Low
+     - st_low runs at the five corners; the line bench reads six supplies and judges the worst
+       slope between neighbours; junction areas are summed per net; ``make run`` and ``make
+       test`` install the Python packages and build what they simulate.
+     - Rows st_low and line_reg; pytest on the reducer; CI runs ``make run`` first on its clean
+       clone.

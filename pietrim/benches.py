@@ -64,8 +64,10 @@ def deck(title, codes_at, stop, measures, vdd=None, temperature=None, macro=None
     lines += [f"vsupply supply 0 pwl(0 0 {ramp_s:.9g} {{vdd}})", "rsupply supply vdd 10"]
     lines += list(macro) if macro else [f"x1 {PINS} pietrim"]
     # abstol 0.1 pA, a millionth of the 100 nA output: with the default 1 pA one drift deck
-    # (fast_hot, 0 C) stalled on the output node early in the supply ramp
-    lines += [".option method=gear itl1=1000 gmin=1e-13 abstol=1e-13", ".control", *control, f"tran 0.1u {stop:.9g}"]
+    # (fast_hot, 0 C) stalled on the output node early in the supply ramp. chgtol as in the zero
+    # and step decks: without it a 10 us ramp to 1.45 V stalled at tt once the flag had its keeper.
+    lines += [".option method=gear itl1=1000 gmin=1e-13 abstol=1e-13 chgtol=1e-16", ".control", *control,
+              f"tran 0.1u {stop:.9g}"]
     lines += measures + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

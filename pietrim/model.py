@@ -357,7 +357,7 @@ def array_sweep(temperature):
         "x1 vdd 0 loop_in tail trim0 trim1 trim2 trim3 trim4 itrim tref py pq pietrim_trim",
         "vmeter itrim load 0", "xload load load 0 0 sg13_hv_nmos w=4u l=10u ng=1 m=1",
         *benches.register_lines(codes_at),
-        ".option method=gear itl1=1000 gmin=1e-13 abstol=1e-13",
+        ".option method=gear itl1=1000 gmin=1e-13 abstol=1e-13 chgtol=1e-16",
         ".control", f"tran 0.1u {len(trim.CODES) * ARRAY_CODE_S:.9g}"]
     for index, code in enumerate(trim.CODES):
         end = (index + 1) * ARRAY_CODE_S

@@ -91,9 +91,14 @@ def follows(untrimmed, code, current):
 
     An LSB is one unit of the untrimmed current, untrimmed / 56.
     """
+    return near(untrimmed, current, expected(untrimmed, code))
+
+
+def near(untrimmed, current, predicted):
+    """Whether a measured current lies within FOLLOW_LSB of the one predicted for it."""
     # The margin keeps exactly 1.5 LSB computed a hair over from failing.
     limit = FOLLOW_LSB * check_current(untrimmed) / CENTRE_UNITS
-    return abs(check_current(current) - expected(untrimmed, code)) <= limit * (1 + 1e-9)
+    return abs(check_current(current) - predicted) <= limit * (1 + 1e-9)
 
 
 def closer(current, other):
@@ -151,11 +156,18 @@ def check_state(untrimmed, code, status, current):
     if current is None:
         raise DataError(f"status {status} needs the current measured")
     check_current(current)
+    first, picked = pick(untrimmed)
     if status == RETRY:
-        first, _ = pick(untrimmed)
         if not 1 <= (code - first) * towards(current) <= MAX_STEPS:
             raise DataError(f"retry at code {code} is not a step towards {TARGET_A * 1e9:g} nA from "
                             f"{current * 1e9:g} nA within {MAX_STEPS} codes of the pick ({first})")
+        return
+    # a final row: within the steps of its pick, and with the status that its current gives
+    if abs(code - first) > MAX_STEPS:
+        raise DataError(f"code {code} is more than {MAX_STEPS} codes from the pick ({first})")
+    if status != "fail" and status != final_status(code, current, picked):
+        raise DataError(f"status {status} does not go with {current * 1e9:g} nA at code {code} "
+                        f"(that is {final_status(code, current, picked)})")
 
 
 def advance(untrimmed, code, status, current, measured):
@@ -164,7 +176,8 @@ def advance(untrimmed, code, status, current, measured):
     status is pick's (the first measurement, at the picked code) or retry (a step, with current measured
     one code back). The answer is either retry at the next code to measure, with the current just
     measured, or the final code with the current measured there and its final status. A die that does
-    not follow its pick fails at once, and a step that measures no closer goes back.
+    not follow its pick fails at once, as does a step that moves the current otherwise than its units
+    predict, and a step that measures no closer goes back.
     """
     check_state(untrimmed, code, status, current)
     if status not in PICK_STATUS_CODE and status != RETRY:
@@ -172,8 +185,11 @@ def advance(untrimmed, code, status, current, measured):
     measured = check_current(measured)
     first, picked = pick(untrimmed)
     if status == RETRY:
+        # a step must move the current as its units do, or the array does not follow its code
+        back = code - towards(current)
+        if not near(untrimmed, measured, current * units_on(code) / units_on(back)):
+            return code, "fail", measured
         if not closer(measured, current):
-            back = code - towards(current)
             return back, final_status(back, current, picked), current
     elif not follows(untrimmed, code, measured):
         return code, "fail", measured

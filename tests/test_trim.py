@@ -295,16 +295,32 @@ def test_steps_stop_after_two():
     (100.0, {0: 98.5, 1: 101.8}, 0, 98.5, "pass"),
     # the step overshoots past 100 nA but comes closer: kept
     (100.0, {0: 98.5, 1: 100.9}, 1, 100.9, "pass"),
-    # the 4 % edge, judged on the current measured at the code gone back to
-    (138.0, {-15: 104.0, -16: 95.9}, -15, 104.0, "pass"),
-    (138.0, {-15: 104.01, -16: 95.9}, -15, 104.01, "fail"),
-    (135.0, {-15: 96.0, -14: 104.2}, -15, 96.0, "pass"),
-    (135.0, {-15: 95.99, -14: 104.2}, -15, 95.99, "fail"),
+    # the 4 % edge, judged on the current measured at the code gone back to: each step reads within
+    # 1.5 LSB of what its units predict (101.46 and 98.34 nA) but no closer to 100 nA
+    (138.0, {-15: 104.0, -16: 104.5}, -15, 104.0, "pass"),
+    (138.0, {-15: 104.01, -16: 104.5}, -15, 104.01, "fail"),
+    (135.0, {-15: 96.0, -14: 95.5}, -15, 96.0, "pass"),
+    (135.0, {-15: 95.99, -14: 95.5}, -15, 95.99, "fail"),
 ])
 def test_overshooting_step(untrimmed_na, currents_na, code, current_na, status):
     measure, asked = measurements(currents_na)
     assert trim.procedure(untrimmed_na * NANO, measure) == (code, current_na * NANO, status)
     assert asked == list(currents_na)
+
+
+@pytest.mark.parametrize("untrimmed_na, currents_na, code, current_na", [
+    # 103.9 at -9 predicts 101.69 at -10, and 106.0 is 4.3 nA off where 1.5 LSB is 3.2 nA
+    (120.0, {-9: 103.9, -10: 106.0}, -10, 106.0),
+    # the same the other way: 99.0 at 2 predicts 100.71 at 3, and 97.0 is 3.7 nA off (1.5 LSB 2.6 nA)
+    (97.3, {2: 99.0, 3: 97.0}, 3, 97.0),
+    # a second step that moves the current more than twice as far as its unit: 99.29 predicted
+    (120.0, {-9: 103.0, -10: 101.5, -11: 95.5}, -11, 95.5),
+])
+def test_step_that_does_not_follow_its_units_fails(untrimmed_na, currents_na, code, current_na):
+    measure, asked = measurements(currents_na)
+    assert trim.procedure(untrimmed_na * NANO, measure) == (code, current_na * NANO, "fail")
+    assert asked == list(currents_na)
+
 
 
 @pytest.mark.parametrize("code, current_na, picked, status", [
@@ -426,6 +442,10 @@ def test_earlier_round_is_replaced(tmp_path):
     ("trim_check_round_no_untrimmed.csv", None, ":2: die K01: current '' is not a number"),
     ("trim_check_round_untrimmed_unit.csv", None, ":2: die K01: current 1.2e-10 A is outside 30 to 300 nA"),
     ("trim_check_round3.csv", None, "trim_check_round3.csv: every die is finished, so nothing was to be measured"),
+    ("trim_check_round_pass_edited.csv", None, ":2: die K01: status pass does not go with 93 nA at code -9 (that is fail)"),
+    ("trim_check_round_range_edited.csv", None,
+     ":2: die K01: status out_of_range does not go with 85 nA at code -8 (that is fail)"),
+    ("trim_check_round_final_far.csv", None, ":2: die K01: code -12 is more than 2 codes from the pick (-9)"),
     (None, "trim_check_measured_header.csv",
      "trim_check_measured_header.csv: header must be 'die,code,current_<unit>', found 'die,current_nA'"),
     (None, "trim_check_measured_no_unit.csv", "header must be 'die,code,current_<unit>', found 'die,code,current'"),

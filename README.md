@@ -167,7 +167,8 @@ The Python package `pietrim` holds what the benches and production need:
   measuredN.csv roundN+1.csv` reads the currents measured at the codes that the round asks for
   (`die,code,current_nA`) and writes the next round: retry with the next code, or the final code
   with the current measured there and pass (within 4 %), out_of_range or fail. A die more than
-  1.5 LSB from what its pick expected fails, and a step that measures no closer is undone. A
+  1.5 LSB from what its pick expected, or a step more than 1.5 LSB from what its unit predicts,
+  fails, and a step that measures no closer is undone. A
   current that is not finite, not positive or outside 30 to 300 nA, a die listed twice, missing or
   extra, a code other than the one asked for, a row that pick or check would not write, or an
   output that is an input, a folder or in a folder that is not there stops either command, and

@@ -187,8 +187,9 @@ At its picked code a die should give I0 · units(s)/56. A die more than 1.5 LSB 
 away from that does not follow its trim, as a stuck switch or a leaky dump would make it, and
 fails at once. Otherwise check asks for one step towards 100 nA when the units on predict a
 closer current, and after a step that measured closer it may ask for a second one in the same
-direction. A step that measures no closer is undone, and the die keeps the code before it with
-the current measured there.
+direction. Each step must move the current as its unit predicts, within the same 1.5 LSB, or the
+die fails at that code. A step that measures no closer is undone, and the die keeps the code
+before it with the current measured there.
 
 | status | meaning |
 |---|---|
@@ -196,7 +197,7 @@ the current measured there.
 | retry | measure at code, one step from the code before |
 | pass | the current measured at code is within 4 % of 100 nA, the edge included |
 | out_of_range | outside 4 % at -16 or 15, or after a pick limited to the range |
-| fail | the die does not follow its trim, or is outside 4 % inside the range; reject it |
+| fail | the die does not follow its trim (at its pick or on a step), or is outside 4 % inside the range; reject it |
 
 In a round file current_nA is empty after pick. On a retry row it is the current measured in
 the last round, one code back, and on a final row the current measured at code. A session with
