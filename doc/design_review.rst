@@ -7,7 +7,11 @@ start-up kick and start device, and the steered trim array), and those changes w
 same kind of review (A1 to A8). Cases C1 and C2 came from a second reading of the plan and were
 simulated on the first-cut circuit. The review of the first cut found R9 to R13. Closing them
 changed the architecture again (B1 to B6), and a reviewer who had no part in those changes
-worked cases through them on the schematics and the extracted cells (V1 to V3). Each line names
+worked cases through them on the schematics and the extracted cells (V1 to V3). The review of
+the drawn macro found R15 to R20. Closing them changed the flag (push-pull output, falling-edge
+detector), the model's start-up and the trim procedure, and a reviewer who had no part in those
+changes worked supply dips, brown-outs, slow ramps, hand-edited round files and stimuli the
+model was not fitted to through them (E1 to E6). Each line names
 the failing case, its severity, what was done and the test or run that covers it. Rows are the
 specification's rows in ``signoff/pietrim.limits.toml`` and the project's own rows in
 ``signoff/pietrim.toml``.
@@ -317,3 +321,53 @@ specification's rows in ``signoff/pietrim.limits.toml`` and the project's own ro
        test`` install the Python packages and build what they simulate.
      - Rows st_low and line_reg; pytest on the reducer; CI runs ``make run`` first on its clean
        clone.
+   * - E1
+     - Brown-out: slow_cold, 2.2 V dropped to 0.6 V in 1 us, held 50 us, back in 10 us. In the
+       hold the dead inputs let the NOR's output rise and the keeper holds it, so on the way back
+       rdy is high from 203.1 to 204.9 us (vdd 1.1 to 1.4 V) with the outputs at 22 to 47 %; the
+       same at tt, and after a hold at 0.8 V.
+     - High
+     - Not fixed. Every window lies below 1.4 V, under the specified 2.2 V and under the supply
+       at which the microcontroller leaves reset; a fix needs a supply-level input to the NOR
+       with no static current, which is not designed yet. The datasheet says that rdy is
+       defined only for a supply inside 2.2 to 3.6 V and must be qualified by the supply
+       supervisor after a brown-out. Listed in ``signoff/pending``.
+     - Review decks of the brown-out at slow_cold and tt (not in CI).
+   * - E2
+     - The model bench stopped at tt with 'timestep too small' on its 10 us ramp to 1.45 V once
+       the flag had its keeper.
+     - High
+     - The command benches' decks (trim, drift, model) use chgtol 1e-16 as the zero and step
+       decks do; the bench then runs at tt (err_pct -0.114 %).
+     - Rows model_match, model_lsb and model_ramp_ready at tt in CI.
+   * - E3
+     - A sag below the range: slow_cold, 2.2 to 1.0 V in 10 us (0.12 V/us, under the detector's
+       trip and shorter than the core stage's 12 us) leaves rdy high with an output at 73 % at
+       1.3 V; tt, 3.3 to 1.2 V in 15 us, 72.5 %.
+     - Medium
+     - Not fixed, for the reason of E1: the dip lies under 1.45 V. Inside 2.2 to 3.6 V every
+       slope was covered (10 us and 1 us steps at five corners, 2, 3 and 5 us falls at
+       slow_cold, 100 us sags to 1.0 V from the top supply). Listed with E1.
+     - Review decks (not in CI); step rows inside the range.
+   * - E4
+     - A hand-edited round file with a final row that check never writes (pass at 93 nA, or
+       out_of_range inside the codes) was carried forward and counted.
+     - Medium
+     - check refuses a final row whose status is not the one its measured current gives (fail
+       aside), or whose code lies more than two codes from the pick, and writes nothing.
+     - pytest cases of both edits and of a code too far from the pick.
+   * - E5
+     - The model after a supply loss: at 0.6 V it gives 9 nA where the transistors give 0.5 nA,
+       raises rdy 12 us early on the re-ramp, and never drops rdy on a 1 us fall where the
+       transistors drop it for up to 4 us.
+     - Medium
+     - The datasheet states both limits in the model's section: the start node is not reset by
+       a supply loss, and rdy has no falling-edge term.
+     - Datasheet text; the model rows judge the start from 0 V only.
+   * - E6
+     - A step that moved the current the wrong way (103.9 nA at -9, then 106.0 nA at -10 where
+       101.7 nA was predicted) was undone, and the die passed on its earlier reading.
+     - Low
+     - Each step must move the current as its unit predicts, within 1.5 LSB, or the die fails
+       at that code.
+     - pytest cases of a step against its units either way and of a second step.

@@ -44,7 +44,7 @@ unit-slope line exactly once at every corner, temperature end and mismatch sampl
 | vss | supply | ground |
 | trim0..trim4 | input | signed trim code s = -16..+15 in two's complement, trim4 the sign; all low is s = 0. CMOS levels on vdd, static; read as high above half the supply |
 | iout0..iout3 | output | 100 nA each after trim, sourcing into an NMOS input diode to vss |
-| rdy | output | push-pull on vdd; high once the outputs have settled |
+| rdy | output | push-pull on vdd, no static current; high once the outputs have settled; defined for vdd inside 2.2 to 3.6 V |
 
 ## Operating conditions
 
@@ -54,7 +54,7 @@ unit-slope line exactly once at every corner, temperature end and mismatch sampl
 | temperature | 0 | 27 | 70 | C |
 | trim pins | held by a trim register on vdd | | | |
 | load on each output | NMOS input diode, W/L = 2/10 um, to vss | | | |
-| load on rdy | CMOS input, 20 fF | | | |
+| load on rdy | CMOS input at the end of its route, 1 pF | | | |
 | supply source | 10 Ohm with 10 pF of decoupling at the macro | | | |
 
 The specification's limits hold over all of these. The corners of verification are typical
@@ -128,20 +128,22 @@ vss. The core then settles in a few tens of microseconds, limited by the referen
 trim array and by the start node itself. The flag is held low while the start node is high and
 asserts only when both comparisons agree, so rdy is never high while an output is below 80 % of
 its final value on a ramp, on a release from zero current, or on a trim code loaded after
-ready. The same holds on supply steps of 10 us inside 2.2 to 3.6 V.
+ready. rdy is a push-pull output with no static current, and its edges into 1 pF take well under
+a microsecond.
 
-Two behaviours are worth knowing in a system:
+rdy also covers supply steps inside 2.2 to 3.6 V. A power-on node drops it on a fast rising
+edge, and a falling-edge detector drops it when the supply falls faster than about 0.3 V/us, a
+few tenths of a microsecond into the edge and before any output has dipped to 80 % of final. It
+comes back a few microseconds after the outputs have recovered. A 10 us step leaves rdy high,
+and the outputs stay above 96 % through it. A 1 us rising edge from 2.2 to 3.6 V overshoots the
+outputs by up to about 20 % for a few microseconds; the step bench prints it, and no row limits
+it.
 
-- On a supply edge of 1 us the flag drops for 1 to 10 us while the outputs recover. On the
-  falling edge from 3.6 to 2.2 V at slow and cold, the outputs dip to 78.3 % of final while
-  rdy is still high (CI run at 99fc4eb), short of the 80 % the specification asks. This row
-  stays open.
-- The 1 us rising edge from 2.2 to 3.6 V overshoots the outputs by up to 15.2 % for a few
-  microseconds (same run, printed by the step bench; no row limits it).
-
-The model's start-up is fitted to the transistors' own ramp at each corner, so its outputs
-settle and its rdy rises within 0.1 us of theirs on the same ramp at tt, slow_cold and
-fast_hot (model bench, CI run at 99fc4eb).
+rdy is defined only while the supply is inside 2.2 to 3.6 V. After a brown-out under about
+1.4 V, or a sag towards 1 V slower than the detector's trip, rdy can read high for a few
+microseconds while vdd is 1.1 to 1.4 V and the outputs are far from final (review faults E1 and
+E3 in `doc/design_review.rst`). The microcontroller must qualify rdy with its own supply
+supervisor after such an event.
 
 ## Output over temperature, supply and code
 
@@ -285,7 +287,10 @@ The model holds over 2.2 to 3.6 V and 0 to 70 C, with the outputs at least 20 mV
 Below vrdy, while rdy is low, its output level is the fit extrapolated, and the transistors'
 can lie well above it (122 % of final at 1.35 V at slow and cold, 116 % at 1.21 V at tt, in the
 model bench's rising-supply runs). The start-up parameters are fitted at the corner's own
-temperature, and the reset of the start node after a loss of supply is not modelled.
+temperature. The model is optimistic after a loss of supply, because its start node is not
+reset: after a dip to 0.6 V it gives 9 nA where the transistors give 0.5 nA, and on the way back
+up its rdy rises about 12 us before theirs. It has no falling-edge term either, so its rdy stays
+high on a fast falling supply edge, where the transistors drop rdy for up to 4 us.
 
 | parameter | meaning | unit |
 |---|---|---|
