@@ -8,7 +8,7 @@
 vsupply supply 0 pwl(0 0 10u 2.2 160u 2.2 170u 2.5 260u 2.5 270u 2.8 360u 2.8 370u 3.1 460u 3.1 470u 3.3 560u 3.3 570u 3.6 660u 3.6)
 rsupply supply vdd 10
 x1 vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy pietrim
-.option method=gear itl1=1000 gmin=1e-13
+.option method=gear itl1=1000 gmin=1e-13 abstol=1e-13 chgtol=1e-16
 
 * The worst slope between neighbouring levels counts, so a bump inside the range shows.
 .control

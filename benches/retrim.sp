@@ -6,7 +6,7 @@
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
 x1 vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy pietrim
-.option method=gear itl1=1000 gmin=1e-13
+.option method=gear itl1=1000 gmin=1e-13 abstol=1e-13 chgtol=1e-16
 .param tload=300u
 
 .control

@@ -55,7 +55,7 @@ T {MFS can discharge CH (about 0.3 V/us), MDT lifts fall and settled is pulled} 
 T {low, so rdy drops before the outputs sag; 10 us edges do not reach it.} 1280 1060 0 0 0.25 0.25 {}
 T {settled has hysteresis through the keeper, so rdy_b and rdy swing rail to} 2240 1000 0 0 0.25 0.25 {}
 T {rail and the output stage draws no static current.} 2240 1030 0 0 0.25 0.25 {}
-T {diode, recharges held
+T {weak diode, recharges held
 after a rise} 1180 590 0 0 0.25 0.25 {}
 T {0.4 to 0.5 nA from tref,
 keeps held near vdd} 1500 600 0 0 0.25 0.25 {}
@@ -769,7 +769,7 @@ C {devices/lab_pin.sym} 4140 -480 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_wire.sym} 3120 -330 0 0 {name=w100 sig_type=std_logic lab=copy_ref}
 C {devices/lab_wire.sym} 2400 -800 0 0 {name=w101 sig_type=std_logic lab=tref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 660 0 0 {name=MCD
-l=1u
+l=4u
 w=0.3u
 ng=1
 m=1
@@ -906,3 +906,17 @@ C {devices/lab_pin.sym} 1780 830 0 0 {name=l302 sig_type=std_logic lab=vss}
 T {MDT's own n-well to the substrate, which PSP leaves out:} 1800 760 0 0 0.25 0.25 {}
 T {the kit's n-well diode of an estimated 3 x 3 um well gives} 1800 785 0 0 0.25 0.25 {}
 T {7 to 8 fF at the 2 to 3.6 V of reverse bias held sees} 1800 810 0 0 0.25 0.25 {}
+N 1680 870 1820 870 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=MFT
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l303 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 1820 900 0 1 {name=l304 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 930 0 0 {name=l305 sig_type=std_logic lab=vss}
+T {holds fall low while the core is off,} 1840 860 0 0 0.25 0.25 {}
+T {where loop_in leaves it floating} 1840 885 0 0 0.25 0.25 {}

@@ -230,6 +230,25 @@ moved by at most 0.03 % (78.34 % at slow_cold against 78.31 %, CI runs at 99fc4e
 and `--samples 0` leaves out the loop and zero rows, which carry samples. The study runs two
 fixed-seed samples.
 
+**Stalls after the flag's redesign.** The first CI run with the push-pull flag and its
+falling-edge detector lost runs to the solver: the broken-loop sweep at 70 C (147 of 600 runs,
+at tt, slow_cold and ss_bcs: no operating point at loop_in = 22 mV), and 'timestep too small' in
+the drift deck at tt, one trim sweep at ff_wcs, one match sample at tt and the model's 10 us ramp
+to 1.45 V at tt. Every transient deck now runs with abstol 0.1 pA and chgtol 1e-16, as the zero
+and step decks did, which carried each of those runs (reproduced from their run folders). In the
+sweep, the failing points lie at loop_in under 0.1 V, where the core is off and the detector's
+fall node had no path to ground but leakage (MFS's gate is loop_in), so the chain vdd, MCD, held,
+MDT, fall was set by picoamperes, and ngspice's fallback, a pseudo-transient operating point,
+stopped with 'timestep too small'. A longer MCD (0.3u/4u) cut the failures from 147 to 13 of 180
+runs at 70 C on tt, slow_cold and ss_bcs, gear integration for the fallback to 1, and removing
+MCD to none, but without MCD held charged too slowly after power-up (79.7 % on the 1 us steps at
+ff_wcs); shunts of 0.1 TOhm also converged but moved the gap by up to 1.2 mV. The fix is in the
+circuit: MFT (0.3u/2u, gate on st) holds fall low while the core is off, and is off in operation
+(st under 40 mV). With it the loop bench converged on all 30 samples at tt, 70 C, 2.2 V, where the
+13 failures had been, and the step and ramp rows at slow_cold and ff_wcs did not move (`signoff
+sim ... loop --corner tt --at temp=70 --at vdd=2.2`; `step ramp --corner ff_wcs,slow_cold`). MCD
+stays at 0.3u/4u and the loop deck keeps gear for the fallback.
+
 ## Layout
 
 **Extra NMOS in LVS (core).** M4's dummy fingers had their gate on vss and their diffusion on
