@@ -139,18 +139,20 @@ with its reason, and are still run and printed.
 
 | command | what it does |
 |---|---|
+| `make setup` | the Python packages that the code, tests and plots import (`requirements.txt`); `make run`, `make test` and the targets below that need them run it first |
 | `make netlists` | the leaf netlists from the schematics, into `build/xschem/` (xschem needs `$HOME/.xschem`, which the Makefile creates) |
 | `make layout` | the GDS of the drawn cells, into `build/layout/` |
-| `make run` | the macro at tt, centre code, and its four outputs |
-| `make test` | pytest on the product code, then `signoff run` on the two drawn cells and on the macro |
+| `make run` | the main job: sets up, builds the netlists, layout and extraction, and prints the macro's four outputs at tt, centre code |
+| `make test` | the tests: sets up, runs pytest on the product code, then `signoff run` on the two drawn cells and on the macro |
 | `make crossings` | the crossings study outside CI, which writes `doc/crossings.md` |
 | `make layout-png` | the layout pictures in `doc/` |
 | `make model` | the Verilog-A model compiled by OpenVAF, into `build/model/` |
 | `make model-sweeps` | the model bench at every corner, then the fitted model over 0 to 70 C, 2.2 to 3.6 V and every code; writes `build/model/sweeps/` and `doc/model_sweeps.md`, outside CI |
-| `make datasheet` | the datasheet's plots and electrical table from the sign-off run in `build/signoff` (or `SIGNOFF_OUT=...`) and the model sweeps, named by `RUN=...` |
+| `make datasheet` | the datasheet's plots and electrical table, and the main-results table above, from the sign-off run in `build/signoff` (or `SIGNOFF_OUT=...`) and the model sweeps, named by `RUN=...` |
 
-CI (`.ci/run`) installs pytest, the klayout module, matplotlib and make, builds from source and
-runs `make test`, then prints each bench's summed run time.
+On a fresh clone with the tools installed, `make run` and `make test` do all the set-up. CI
+(`.ci/run`) installs make, runs `make run` on its clean clone and then `make test`, and prints each
+bench's summed run time.
 
 ## Product code
 
@@ -177,15 +179,20 @@ The Python package `pietrim` holds what the benches and production need:
 - `headroom` reads ngspice's device listing and the netlist that ran, and returns the least
   VDS - VDSsat, choosing devices by their connections so that it works on extracted cells.
 - `startup` reads the start-up and supply-step transients: settle_us, ready_us, ready_min_pct,
-  and each step's lowest output while ready is high and its overshoot. rdy counts as high above
-  half the supply at that moment.
+  each step's lowest output while ready is high and its overshoot, and every rdy edge's 10 to
+  90 % time. rdy counts as high above half the supply at that moment.
+- `wells` finds every PMOS in an n-well of its own in the netlist that signoff simulates and
+  checks that the well's junction to the substrate is there, as the kit's n-well diode or a
+  cwell capacitor, since neither PSP nor Magic's extraction gives it.
 - `rules` measures two kit rules on a GDS with KLayout: LU.b (N+ active outside a well within
   20 um of a substrate tie) and the wide-metal spacing on Metal1 to Metal5 and TopMetal2.
 - `model` is the model bench. It fits `model/pietrim.va` at the corner to block simulations (the
   trim array alone for the unit weights, the untrimmed macro at 0, 27 and 70 C and at 2.2, 3.3
-  and 3.6 V, and a supply ramp for the start-up), compiles it with OpenVAF, checks that the
+  and 3.6 V, outputs held under vdd, 10 us ramps to 1.2 and 1.45 V and to the corner's supply,
+  and a slow rise from 1.2 V for the start-up), compiles it with OpenVAF, checks that the
   compiled model gives what its equations give, and runs it against the transistors at the
-  production code. `model_sweep` runs the fitted model over temperature, supply and code.
+  production code at the corner's own temperature and supply (50 C, 2.7 V at tt) and on a 1 ms
+  ramp from 0 V. `model_sweep` runs the fitted model over temperature, supply and code.
 - `datasheet` draws the datasheet's plots and fills its electrical table from a sign-off run.
 - `benches` drives the trim and drift benches, `sweep` reads the drawn array's code sweep,
   `study` runs the crossings study and `runtimes` sums each bench's run time.
