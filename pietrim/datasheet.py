@@ -46,6 +46,7 @@ STYLES = ["--", "-", ":"]
 
 MACRO_VIEWS = {
     "model": "model against extracted core and trim",
+    "model_array": "model fitted to the extracted trim array",
     "rules": "GDS of the drawn cells",
 }
 MACRO_VIEW = "extracted core and trim, schematic distribution and flag"

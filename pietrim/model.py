@@ -452,7 +452,27 @@ def flag_run(supply, temperature, tready):
     return half, level, moment <= HOLD_S
 
 
+def array_bench():
+    """The array's fitted unit weights alone and the largest step they give: a short bench of its own, so
+    that a fault in the array's wiring is judged without the start-up fits."""
+    weights, misfit = fit_array(array_sweep(float(environment("SIGNOFF_TEMP"))))
+    print(f"* array weights: base {weights['nbase']:.3f}, segments "
+          + ", ".join(f"{weights[f'w{bit}']:.3f}" for bit in range(5)) + f" units; worst misfit {misfit:.3f} %")
+    print(f"lsb_pct = {trim.lsb_pct([units(weights, code) for code in trim.CODES]):.4f}")
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv not in ([], ["array"]):
+        print("usage: python3 -m pietrim.model [array]", file=sys.stderr)
+        return 2
+    if argv == ["array"]:
+        try:
+            array_bench()
+        except DataError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         corner_supply = float(environment("SIGNOFF_VDD"))
@@ -539,7 +559,7 @@ def main(argv=None):
         print(f"* at {temperature:g} C, {supply:g} V: model {judged * 1e9:.3f} nA, transistors {transistors * 1e9:.3f} nA, "
               f"{(judged / transistors - 1) * 100:+.3f} %")
         print(f"untrimmed_na = {parameters['i0'] * 1e9:.4f}")
-        print(f"lsb_pct = {trim.lsb_pct([units(weights, c) for c in trim.CODES]):.4f}")
+        print(f"* largest step of the fitted array {trim.lsb_pct([units(weights, c) for c in trim.CODES]):.4f} %")
         print(f"err_pct = {(judged / transistors - 1) * 100:.4f}")
         print(f"ramp_ready_err_pct = {ready_error_pct(check['model']['ready_us'], check['transistors']['ready_us']):.4f}")
     except DataError as error:

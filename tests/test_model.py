@@ -560,3 +560,9 @@ def test_record_gives_both_checks():
     text = model_sweep.record({"fast_hot": found}, "a test")
     row = [line for line in text.splitlines() if line.startswith("| fast_hot")][0]
     assert "| -0.17 % at 70 C, 3.6 V | +0.47 % |" in row
+
+
+def test_bench_refuses_unknown_arguments(capsys):
+    assert model.main(["arrays"]) == 2
+    assert model.main(["array", "extra"]) == 2
+    assert "usage" in capsys.readouterr().err
