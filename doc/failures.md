@@ -249,6 +249,18 @@ circuit: MFT (0.3u/2u, gate on st) holds fall low while the core is off, and is 
 sim ... loop --corner tt --at temp=70 --at vdd=2.2`; `step ramp --corner ff_wcs,slow_cold`). MCD
 stays at 0.3u/4u and the loop deck keeps gear for the fallback.
 
+**Zero release stalled on the flag's PMOS stack.** The CI run at d515773 lost two of the 35
+zero runs to 'timestep too small' (slow_cold, sample 1 at code 0 and sample 4 at code +15, about
+4 us after the release). The zero deck holds the core at zero current through its operating
+point with 1 TOhm shunts, and those shunts also pulled the three nodes inside the flag's stack on
+pq (MPC1 to MPC4) to 0 V, where a die at zero current holds them at vdd: all four devices are
+off, and only their off-current and n-well junctions, both from vdd, reach those nodes. After
+the release pq fell and MPC3 charged its node from -0.3 V to 2.1 V within 0.3 us, and ngspice
+stopped there. The deck now starts those three nodes at vdd with the rest of the zero state; all
+35 runs then finished, with the rows and the stretch figure where they were (`signoff sim
+signoff/pietrim.toml zero`: release settling 23.5 to 38.5 us, ready 25.8 to 32.0 us). A 20 ns
+largest step also carried both runs, at four times the run time, and was not kept.
+
 ## Layout
 
 **Extra NMOS in LVS (core).** M4's dummy fingers had their gate on vss and their diffusion on
