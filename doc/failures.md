@@ -328,8 +328,9 @@ transistors' core starts at a rate rather than at a threshold: it takes 260 us a
 1.0 V, and starts at 1.37 V on a 1 ms ramp and at 1.72 V on a 300 us ramp. The model now
 integrates the supply above vstart to start its core, then follows the reference's slew and
 edge, with every start-up parameter fitted on 10 us ramps and a slow rise from a held supply.
-On the 1 ms ramp its ready time is +0.10, +1.07 and +0.95 % from the transistors' at tt,
-slow_cold and fast_hot.
+On the 1 ms ramp its ready time is +0.12, +1.06 and +0.93 % from the transistors' at tt,
+slow_cold and fast_hot, and -0.88 and +4.65 % at ss_bcs and ff_wcs, where no row holds it
+(`make model-sweeps` at 23657dd).
 
 **Output compliance not fitted.** vsat was fixed at 0.2 V, so at slow_cold an output 0.2 V under
 vdd read 76 % in the model against 99.7 % in the transistors. It is now fitted from outputs held
