@@ -176,6 +176,17 @@ The Python package `pietrim` holds what the benches and production need:
   output that is an input, a folder or in a folder that is not there stops either command, and
   nothing is written. The datasheet shows a session. The trim, drift and model benches run the
   same functions on the transistors' code sweep.
+- `sensor` is the production calibration of pietrim_ptat, the temperature-sensor variant whose
+  output vptat is proportional to absolute temperature (its circuit is not designed yet).
+  `python3 -m pietrim.sensor calibrate readings.csv constants.csv` reads each die's reading at the
+  measured calibration temperature (`die,t_cal_c,vdd_v,vptat_mV`; the header names the unit, V, mV
+  or uV, with or without a byte-order mark) and writes its slope vptat / (T_cal + 273.15) as
+  `die,slope_v_per_k`, and `python3 -m pietrim.sensor convert constants.csv readings.csv
+  temperatures.csv` turns later readings (`die,vdd_v,vptat_mV`) into `die,temp_c` with
+  T = vptat / slope - 273.15. A value that is not finite, a calibration temperature outside -10 to
+  50 C, a supply outside 2.2 to 3.6 V, a reading outside 0.2 V to vdd - 0.4 V, a slope that is not
+  positive, a die that is empty, garbled, listed twice or without a constant, a wrong header or a
+  bad output path stops either command with exit status 1, and nothing is written.
 - `headroom` reads ngspice's device listing and the netlist that ran, and returns the least
   VDS - VDSsat, choosing devices by their connections so that it works on extracted cells.
 - `startup` reads the start-up and supply-step transients: settle_us, ready_us, ready_min_pct,
