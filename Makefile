@@ -69,7 +69,7 @@ run: setup netlists layout extracted
 # the shortest benches at every crossing of process, passives, supply and temperature, outside
 # CI; writes doc/crossings.md
 crossings: setup netlists layout extracted
-	$(PYTHON) -m pietrim.study
+	$(PYTHON) -m pietrim.study --label "the $(RUN)"
 
 # the Verilog-A model alone; the model bench compiles its own copy in each run folder
 model: build/model/pietrim.osdi

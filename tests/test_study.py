@@ -47,3 +47,12 @@ def test_no_verdict_fails():
         study.read_verdicts("SIGNOFF ERROR: something\n")
     with pytest.raises(DataError):
         study.read_verdicts("row loop_gap, met on the schematic: 41 mV\n")
+
+
+def test_report_names_its_run():
+    values = {"loop_one": 1.0, "loop_gap": 41.5, "zero_settle": 38.5}
+    results = [(("ff_wcs", 70, 2.2), {"loop_gap": "met", "zero_settle": "missed"}, values, "Schematic of pietrim_flag")]
+    text = study.report(results, "the run at abc1234")
+    assert "from the run at abc1234;" in text
+    assert "| ff_wcs_70C_2.2V | ff | wcs | 1 | none | 41.5 | 38.5 |" in text
+    assert "Cases with a missed row: ff_wcs_70C_2.2V." in text
