@@ -12,11 +12,11 @@ x1 vdd 0 trim0 trim1 trim2 trim3 trim4 iout0 iout1 iout2 iout3 rdy pietrim
 * forced operating point needs 1 TOhm shunts, and the release tighter absolute tolerances,
 * to converge on every mismatch sample
 .ic v(x1.xo.pq)={vdd} v(x1.xo.py)={vdd} v(x1.loop)=0 v(x1.xo.st)={vdd}
-* In that state the three nodes inside the flag's PMOS stack on pq (MPC1 to MPC4) see only their
-* devices' off-current and n-well junctions, both from vdd, so a die holds them at vdd. Left to
-* the operating point, the shunts above pull them to 0 V, a state no die holds, and their charge
-* back to vdd after the release stalled ngspice (slow_cold, samples 1 and 4).
-.ic v(x1.xo.xf.stack_core1)={vdd} v(x1.xo.xf.stack_core2)={vdd} v(x1.xo.xf.stack_core3)={vdd}
+* In that state the feed carries no current, so the trim mirror's PMOS diode holds tref at vdd,
+* and the three nodes inside the flag's PMOS stack on pq (MPC1 to MPC4) see only their devices'
+* off-current and n-well junctions, both from vdd, so a die holds them at vdd too. Left to the
+* operating point, the shunts above pull all four below vdd, a state no die holds.
+.ic v(x1.xo.tref)={vdd} v(x1.xo.xf.stack_core1)={vdd} v(x1.xo.xf.stack_core2)={vdd} v(x1.xo.xf.stack_core3)={vdd}
 
 .control
 save i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) v(rdy) v(vdd)
