@@ -50,6 +50,11 @@ MACRO_VIEWS = {
     "rules": "GDS of the drawn cells",
 }
 MACRO_VIEW = "extracted core and trim, schematic distribution and flag"
+# The state that a bench forces before it releases the macro, which the limits don't say: every
+# row of that bench names it in its conditions (benches/zero.sp, whose .ic lines hold it)
+FORCED_STATES = {
+    "zero": "from the loop node at 0 V, with py, pq, st and tref at vdd",
+}
 
 WHERE = re.compile(
     r"(?P<corner>[\w.+-]+)(?P<changes>(?: [^\s=,]+=[^\s,]+)*)(?: sample (?P<sample>\d+))?"
@@ -266,7 +271,8 @@ def table_rows(config_path, values_path, cell=None, all_corners=None):
         rows.append(Row(
             name=entry["name"], about=entry.get("about") or entry["name"], figure=entry["figure"], unit=unit,
             low=low, high=high, stretch=bool(entry.get("stretch")),
-            conditions=conditions_text(entry, corners, all_corners or corners),
+            conditions=", ".join(filter(None, [conditions_text(entry, corners, all_corners or corners),
+                                               FORCED_STATES.get(entry["figure"].partition(".")[0])])),
             view=view_of(entry["figure"], cell),
             values=[(value, corner, sample) for value, _, corner, sample in found]))
     return rows

@@ -1,3 +1,4 @@
+import re
 import shutil
 import struct
 from pathlib import Path
@@ -70,10 +71,23 @@ def test_conditions_and_limits():
     assert rows["rising"].conditions == "all 3 corners"
     assert rows["leak"].conditions == "tt, slow_cold, 3 samples"
     assert rows["lsb_goal"].conditions == "all 3 corners at 27 C, 3.3 V"
+    assert rows["release"].conditions == ("tt, slow_cold, 2 samples, "
+                                          "from the loop node at 0 V, with py, pq, st and tref at vdd")
+    assert rows["settle_goal"].conditions == "all 3 corners"
     assert datasheet.limit_text(-4.0, 4.0) == "-4 to 4"
     assert datasheet.limit_text(1.0, 1.0) == "exactly 1"
     assert datasheet.limit_text(80.0, None) == "at least 80"
     assert datasheet.limit_text(None, 0.5) == "at most 0.5"
+
+
+def test_forced_state_is_the_one_the_zero_deck_holds():
+    # the nodes outside the flag that the zero deck's .ic lines hold, against the state its rows name
+    deck = (CONFIG.parents[1] / "benches" / "zero.sp").read_text()
+    lines = "\n".join(line for line in deck.splitlines() if line.startswith(".ic"))
+    held = {node: value for node, value in re.findall(r"v\(x1\.([\w.]+)\)=(\S+)", lines)
+            if not node.startswith("xo.xf.")}
+    assert held == {"loop": "0", "xo.py": "{vdd}", "xo.pq": "{vdd}", "xo.st": "{vdd}", "xo.tref": "{vdd}"}
+    assert datasheet.FORCED_STATES["zero"] == "from the loop node at 0 V, with py, pq, st and tref at vdd"
 
 
 def test_numbers_keep_their_side_of_the_limit():

@@ -53,6 +53,15 @@ unit = "mV"
 corners = ["slow_cold"]
 
 [[spec]]
+name = "release"
+about = "Settling after a release"
+figure = "zero.settle_us"
+max = 100.0
+unit = "us"
+corners = ["tt", "slow_cold"]
+samples = 2
+
+[[spec]]
 name = "settle_goal"
 about = "Settling, stretch goal"
 figure = "ramp.settle_us"
