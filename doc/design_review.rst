@@ -211,7 +211,7 @@ specification's rows in ``signoff/pietrim.limits.toml`` and the project's own ro
    * - B2
      - Larger flag and core devices load loop_in and pq, which slows start-up.
      - Medium
-     - Accepted: ramp settling 42 to 66 us and release 24 to 39 us (CI run at baf7126),
+     - Accepted: ramp settling 42 to 66 us and release 33 to 55 us (CI run at 397a1e1),
        against 100 us; the stretch goals stay open.
      - Rows ramp_settle, zero_settle and their stretch rows.
    * - B3

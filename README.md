@@ -38,25 +38,25 @@ minimum, typical and maximum, and the section Results below says how the run was
 
 | Row | Worst value | Limit | View | Run |
 |---|---|---|---|---|
-| iout_trim: Each output after trim at 27 C, 3.3 V, against 100 nA | -2.72 % | -4 to 4 % | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| trim_range: Trim range covers the untrimmed spread: distance of the ideal code inside the code range | 3.9 LSB | at least 0 LSB | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| trim_lsb: Largest step between adjacent trim codes, against the current at the lower code | 2.76 % | at most 3 % | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| drift: Trimmed output at 0 C and 70 C against 27 C, at the corner's supply | -9.97 % | -20 to 20 % | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| line_reg: Output change over 2.2 to 3.6 V, per volt, against the 3.3 V value | 1.4 %/V | at most 5 %/V | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| loop_one: Crossings of the broken-loop transfer curve with the unit-slope line | 1 | exactly 1 | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| loop_slope: Slope of the broken-loop curve at the operating crossing | 0.141 V/V | at most 0.9 V/V | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| loop_gap: Least distance of the curve from unit slope, outside 50 mV of the operating crossing | 42.3 mV | at least 30 mV | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| ramp_settle: Supply ramp of 10 us: time until every output stays within 2% of final | 65.9 us | at most 100 us | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| ramp_ready_low: Supply ramp: lowest output current while the ready flag is high, against final | 99.6 % | at least 80 % | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| zero_settle: Released from zero current: time until every output stays within 2% of final | 28.8 us | at most 100 us | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| iq_typ: Supply current less the four delivered outputs, typical, 3.3 V | 0.556 uA | at most 1 uA | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| out_match: Sigma of one output against the mean of the four | 0.849 % | at most 1.5 % | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| headroom: Least VDS - VDSsat over core, clamp, trim and distribution devices carrying over 1 nA, 2.2 V, slow, 0 C | 353 mV | at least 0 mV | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| step_fast_ready_low: Supply steps of 1 us inside 2.2 to 3.6 V: lowest output while ready is high, against the lower of the finals before and after | 87 % | at least 80 % | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| rdy_edges: Supply steps: every rise of rdy into 1 pF, 10 to 90 % of vdd at that time | 0.29 us | at most 1 us | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| rdy_fall_edges: Supply steps: every fall of rdy into 1 pF, 10 to 90 % of vdd at that time | 0.11 us | at most 1 us | extracted core and trim, schematic distribution and flag | CI run at 23657dd |
-| model_match: Verilog-A model against transistors, trimmed output current | -0.168 % | -2 to 2 % | model against extracted core and trim | CI run at 23657dd |
-| model_ramp_ready: Model against transistors: time from which rdy stays high on a 1 ms supply ramp from 0 V | 1.06 % | -5 to 5 % | model against extracted core and trim | CI run at 23657dd |
+| iout_trim: Each output after trim at 27 C, 3.3 V, against 100 nA | -2.72 % | -4 to 4 % | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| trim_range: Trim range covers the untrimmed spread: distance of the ideal code inside the code range | 3.9 LSB | at least 0 LSB | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| trim_lsb: Largest step between adjacent trim codes, against the current at the lower code | 2.76 % | at most 3 % | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| drift: Trimmed output at 0 C and 70 C against 27 C, at the corner's supply | -9.97 % | -20 to 20 % | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| line_reg: Output change over 2.2 to 3.6 V, per volt, against the 3.3 V value | 1.4 %/V | at most 5 %/V | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| loop_one: Crossings of the broken-loop transfer curve with the unit-slope line | 1 | exactly 1 | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| loop_slope: Slope of the broken-loop curve at the operating crossing | 0.141 V/V | at most 0.9 V/V | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| loop_gap: Least distance of the curve from unit slope, outside 50 mV of the operating crossing | 42.3 mV | at least 30 mV | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| ramp_settle: Supply ramp of 10 us: time until every output stays within 2% of final | 65.9 us | at most 100 us | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| ramp_ready_low: Supply ramp: lowest output current while the ready flag is high, against final | 99.6 % | at least 80 % | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| zero_settle: Released from zero current: time until every output stays within 2% of final | 54.7 us | at most 100 us | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| iq_typ: Supply current less the four delivered outputs, typical, 3.3 V | 0.556 uA | at most 1 uA | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| out_match: Sigma of one output against the mean of the four | 0.849 % | at most 1.5 % | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| headroom: Least VDS - VDSsat over core, clamp, trim and distribution devices carrying over 1 nA, 2.2 V, slow, 0 C | 353 mV | at least 0 mV | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| step_fast_ready_low: Supply steps of 1 us inside 2.2 to 3.6 V: lowest output while ready is high, against the lower of the finals before and after | 87 % | at least 80 % | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| rdy_edges: Supply steps: every rise of rdy into 1 pF, 10 to 90 % of vdd at that time | 0.29 us | at most 1 us | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| rdy_fall_edges: Supply steps: every fall of rdy into 1 pF, 10 to 90 % of vdd at that time | 0.11 us | at most 1 us | extracted core and trim, schematic distribution and flag | CI run at 397a1e1 |
+| model_match: Verilog-A model against transistors, trimmed output current | -0.168 % | -2 to 2 % | model against extracted core and trim | CI run at 397a1e1 |
+| model_ramp_ready: Model against transistors: time from which rdy stays high on a 1 ms supply ramp from 0 V | 1.06 % | -5 to 5 % | model against extracted core and trim | CI run at 397a1e1 |
 
 <!-- end of main results -->
 
@@ -128,7 +128,7 @@ crossings, and the array's largest step. The pictures are generated by `make lay
 
 The electrical table in `doc/datasheet.md` gives every row with its minimum, typical and
 maximum over corners and samples, its limit, its status and the view it ran on. It is generated
-by `make datasheet` from one CI run on a clean clone with an empty HOME, at commit 23657dd. In
+by `make datasheet` from one CI run on a clean clone with an empty HOME, at commit 397a1e1. In
 that run the two drawn cells and the macro each ended SIGNOFF PASS: all 39 rows of the macro
 met, the three planted faults caught. `signoff/pending` holds the two stretch goals that are
 missed, the PTAT variant that is not built yet, a fault of the flag under brown-out that is not
@@ -147,14 +147,18 @@ from 2.2 to 3.6 V (ff_wcs).
 The model agrees with the transistors within 0.17 % at each corner's own temperature and supply
 (50 C and 2.7 V at tt), and its ready time on a 1 ms ramp from 0 V within 1.1 % at the three CI
 corners and 4.7 % at ff_wcs (`doc/model_sweeps.md`). Of the stretch goals, drift (-9.97 % at
-ff_wcs against +-10 %) is met, while ramp settling (64.8 us) and release settling (38.5 us),
-both at ff_wcs against 20 us, are not; three attempts on the start path are in
-`doc/failures.md`, and the locked rows on them (100 us) are met.
+ff_wcs against +-10 %) is met, while ramp settling (64.8 us at ff_wcs) and release settling
+(53.8 us at slow_cold), against 20 us, are not; three attempts on the start path are in
+`doc/failures.md`, and the locked rows on them (100 us) are met. Over the mismatch samples a
+release from zero current settles in 33.4 to 54.7 us, and rdy stays high from 35.4 to
+55.5 us.
 
-The whole run took 54 minutes on 8 cores, 10 of them shared with a `make model-sweeps` run. The
-CI log ends with each bench's summed ngspice time; in this run the trim sweeps (150 runs) took
-7747 s, the loop sweeps (600 runs) 6173 s, the ramps 2917 s, the mismatch runs 2845 s, the
-releases 1714 s and the model bench (3 runs) 724 s.
+The whole run took 108 minutes on 8 cores, its first hour beside a `make model-sweeps` run at
+the lowest priority. The CI log ends with each bench's summed ngspice time; in this run the trim
+sweeps (150 runs) took 15069 s, the loop sweeps (600 runs) 12747 s, the ramps 5272 s, the
+mismatch runs 4826 s, the releases 3552 s and the model bench (3 runs) 1333 s. Each is 1.7 to 2.1
+times its time in the CI run at 23657dd (54 minutes), on decks that are the same but for the
+release's forced state.
 
 ## Running it
 

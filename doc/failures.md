@@ -261,6 +261,20 @@ stopped there. The deck now starts those three nodes at vdd with the rest of the
 signoff/pietrim.toml zero`: release settling 23.5 to 38.5 us, ready 25.8 to 32.0 us). A 20 ns
 largest step also carried both runs, at four times the run time, and was not kept.
 
+**Release figures from a state with tref below vdd.** The zero deck held the loop node at 0 V and
+py, pq, st and the flag's stack nodes at vdd, but left tref to the 1 TOhm node shunts, which
+pulled it to 3.01 V at tt, 3.3 V and to 2.09 V at ff_wcs, 2.2 V (that deck's operating point,
+`signoff sim signoff/pietrim.toml zero --corner tt,ff_wcs --samples 0`). A die at zero current
+has no current in the trim mirror's reference diode and holds tref at vdd. tref carries about 3
+pF of unit gates that only the feed's tens of nA pull down, so the release figures fell short of
+what a release from zero current takes: up to 28.8 us in the rows and 38.5 us in the stretch row
+(CI run at 23657dd). Without mismatch, the worst of the three codes was 23.8 us at tt and 38.5 us
+at ff_wcs from that deck, and is 46.4 and 46.6 us from tref at vdd (CI run at 397a1e1). The deck
+now starts tref at vdd with the rest of the zero state, the release rows of the datasheet name
+that state, and a test holds it to the deck's .ic lines. In the CI run at 397a1e1 a release
+settles in 33.4 to 54.7 us and rdy stays high from 35.4 to 55.5 us (100 us allowed), and no
+output is under 95.9 % of final while rdy is high.
+
 ## Layout
 
 **Extra NMOS in LVS (core).** M4's dummy fingers had their gate on vss and their diffusion on
@@ -356,7 +370,10 @@ rest is the tref slew. At ff_wcs the 0.5u/5u start device holds py at only 1.04 
 turns st off at 18 us with I5 near 4 nA, and the loop line crawls the last 0.1 V on tens of nA.
 
 The attempts were run on the schematics at every corner, `--samples 0`, against the unchanged
-schematic run the same way; each keeps the change before it.
+schematic run the same way; each keeps the change before it. Their release figures, and the 17
+to 29 us above, come from the zero deck of that time, which let tref start below vdd (see
+'Release figures from a state with tref below vdd'), and were not measured again from tref at
+vdd, where the drawn macro releases in 33 to 55 us (CI run at 397a1e1).
 
 1. Start device Mst 2u/1u: the core runs within 1 us of the end of the ramp. Ramp 40.0 us at
    ff_wcs (43.3 us worst, slow_cold), release 22.2 us at ff_wcs and 24.1 us at fast_hot, where
